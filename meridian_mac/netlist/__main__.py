@@ -1,0 +1,33 @@
+import argparse
+from pathlib import Path
+
+import hdl21 as h
+
+from .gm import CELLS
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m meridian_mac.netlist",
+        description="Write OUTDIR/CELL.spice for each cell.",
+    )
+    parser.add_argument("outdir", type=Path, help="output folder, relative to the working directory")
+    parser.add_argument("cells", nargs="+", metavar="cell", help=f"one of {', '.join(CELLS)}")
+    args = parser.parse_args(argv)
+
+    unknown = [cell for cell in args.cells if cell not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)} (known cells: {', '.join(CELLS)})")
+    if args.outdir.is_absolute():
+        parser.error(f"{args.outdir} is absolute; give the output folder as a relative path")
+
+    args.outdir.mkdir(parents=True, exist_ok=True)
+    for cell in args.cells:
+        path = args.outdir / f"{cell}.spice"
+        with open(path, "w") as dest:
+            h.netlist(CELLS[cell](), dest, fmt="spice")
+        print(path)
+
+
+if __name__ == "__main__":
+    main()

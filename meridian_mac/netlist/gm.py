@@ -1,0 +1,80 @@
+import hdl21 as h
+from hdl21.external_module import SpiceType
+
+from meridian_mac import design
+
+
+# KIT TRANSISTORS
+@h.paramclass
+class MosSize:
+    w = h.Param(dtype=float, desc="width in um")
+    l = h.Param(dtype=float, desc="length in um")
+
+
+# The MOS modules of sky130_hdl21 add area, perimeter and multiplier expressions
+# that the Magic extraction does not write, so the kit subcircuits are declared
+# here again with w and l only.
+def kit_mos(mos):
+    return h.ExternalModule(
+        name=mos.model,
+        desc=f"{mos.model}, w and l in um",
+        port_list=[h.Inout(name=name) for name in ("d", "g", "s", "b")],
+        paramtype=MosSize,
+        spicetype=SpiceType.SUBCKT,
+    )
+
+
+def sized(mos):
+    return kit_mos(mos)(MosSize(w=mos.w, l=mos.l))
+
+
+# UNIT TRANSCONDUCTOR
+UNIT_PORTS = ("A", "B", "OUTP", "OUTN", "VDD", "VSS")
+
+
+def gm_unit():
+    unit = h.Module(name="gm_unit")
+    for name in UNIT_PORTS:
+        unit.add(h.Inout(name=name))
+
+    nmos = sized(design.UNIT_NMOS)
+    pmos = sized(design.UNIT_PMOS)
+    for side, gate, drain in (("a", unit.A, unit.OUTN), ("b", unit.B, unit.OUTP)):
+        unit.add(nmos(d=drain, g=gate, s=unit.VSS, b=unit.VSS), name=f"n{side}")
+        unit.add(pmos(d=drain, g=gate, s=unit.VDD, b=unit.VDD), name=f"p{side}")
+
+    return unit
+
+
+# COMMON-CENTROID ROW
+ROW_PORTS = (
+    tuple(f"A{bit}" for bit in range(design.BITS))
+    + tuple(f"B{bit}" for bit in range(design.BITS))
+    + ("OUTP", "OUTN", "VDD", "VSS")
+)
+
+
+def gm_row():
+    unit = gm_unit()
+    row = h.Module(name="gm_row")
+    for name in ROW_PORTS:
+        row.add(h.Inout(name=name))
+
+    # Each instance is named by its slot index, so it is netlisted as x0 to x16.
+    # Dummies hold their inputs on VSS and their outputs on VDD.
+    for slot, entry in enumerate(design.row_slots()):
+        if entry == design.DUMMY:
+            conns = dict(A=row.VSS, B=row.VSS, OUTP=row.VDD, OUTN=row.VDD)
+        else:
+            conns = dict(
+                A=getattr(row, f"A{entry}"),
+                B=getattr(row, f"B{entry}"),
+                OUTP=row.OUTP,
+                OUTN=row.OUTN,
+            )
+        row.add(unit(VDD=row.VDD, VSS=row.VSS, **conns), name=str(slot))
+
+    return row
+
+
+CELLS = {"gm_unit": gm_unit, "gm_row": gm_row}

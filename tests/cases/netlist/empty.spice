@@ -1,0 +1,1 @@
+* reader case: comments only

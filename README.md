@@ -1,0 +1,42 @@
+# meridian-mac
+
+meridian-mac is a Python library of SKY130 layout primitives and the mixed-signal blocks built from them. The first release holds a 4-bit inverter-transconductor MAC (tap weights 1, -2, 4 and 8, sign-twisting switch boxes, gm2/gm3 compensation with a 3-bit trim, integration capacitors with reset) and a 16x8 dual-port register file of our own 8T cell, at 1.4 V.
+
+What is built so far is the unit transconductor (`gm_unit`) and its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, a dummy unit at each end, a closed guard ring as the only body tie). Everything else of the release is listed in `signoff/pending`.
+
+## Commands
+
+```
+make          # builds every netlist and layout from source, then runs sign-off
+make test     # the build, the unit tests and the same sign-off
+```
+
+`make build` runs the generators alone, with relative paths. It is the build of every `[[fault]]` entry, because sign-off plants a fault in a copy that still holds the old `build/`.
+
+The first `make` creates two virtual environments from pinned lists:
+
+| Environment | Packages | List |
+|---|---|---|
+| `.venv` | klayout, numpy, scipy, matplotlib, pytest | `requirements.txt` |
+| `.venv-hdl21` | hdl21 7.0.0, sky130-hdl21 7.0.0 | `requirements-hdl21.txt` |
+
+The netlist generators run in `.venv-hdl21` because Hdl21 pins its own dependencies. They write `build/spice/CELL.spice`. The layout generators use `klayout.db` with our own primitives and write `build/gds/CELL.gds`.
+
+## Tools the project needs
+
+These come with the machine image and are not installed by the project: `signoff`, ngspice 45, Magic, Netgen and KLayout, with the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and fails if one of these tools is missing.
+
+Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make` prints before the run. The specification's limits are in `signoff/meridian.limits.toml`, an exact copy of the locked file.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `meridian_mac/design.py` | sizes and counts, read by both generators |
+| `meridian_mac/netlist/` | Hdl21 generators |
+| `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings) and the block generators |
+| `meridian_mac/measure.py` | reading of bench output, INL and DNL |
+| `benches/` | ngspice decks for sign-off and characterisation |
+| `signoff/` | configuration, limits and the pending list |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted patches |
+| `doc/` | design review and reports |
