@@ -21,7 +21,7 @@ class DeviceRange:
     l_max: float
 
 
-# Edges of the model bins in sky130A libs.tech/combined, per finger, in um.
+# Sizes that the model bins of sky130A libs.tech/combined cover, per finger, in um.
 DEVICE_RANGES = {
     "nfet_01v8_lvt": DeviceRange(w_min=0.42, w_max=1010.0, l_min=0.15, l_max=20.2),
     "pfet_01v8_lvt": DeviceRange(w_min=0.42, w_max=1010.0, l_min=0.35, l_max=20.2),
