@@ -239,7 +239,9 @@ built, and the fix suggested by the review is one way to meet it.
      - dyn_err_lsb must bound the error within each sub-interval. The charge
        is read at every sub-interval boundary, each 6.25 ns step is compared
        with the static charge of its code over 6.25 ns in LSBs of 6.25 ns,
-       and the figure is the largest absolute error.
+       and the figure is the largest absolute error. The static charge is
+       taken from a settled sub-interval, not the first one after reset, so
+       that the start-up is not counted as switching error.
      - degrades margin
      - Not built yet, listed in signoff/pending
 
@@ -259,6 +261,11 @@ number of cores).
      - Sign-off CPU time (min)
      - Run
    * - 1
-     -
-     -
-     -
+     - 0.87
+     - 0.62
+     - ``bash .ci/run`` on a fresh clone with an empty HOME, 8 cores, 52 s wall
+       including both virtual environments. ``signoff run
+       signoff/meridian.toml`` alone took 11.5 s wall, 29.7 s user and 7.7 s
+       system, with the 40 mismatch samples of row_dnl_mismatch and the
+       guard-ring fault. Both runs were made on 2026-12-22. No 2-core run was
+       made.

@@ -246,3 +246,96 @@ of 0.044 LSB. Mean plus three sigma is 0.204 LSB and the worst sample is 0.211
 LSB, against the plan's estimate of 0.07 LSB sigma and 0.21 LSB at 3 sigma for
 the 5 to 6 step. This is the static DNL of the row alone. The specification's
 dnl row is measured on the whole MAC by mac_inl in the next step.
+
+At the crossings
+----------------
+
+unit_op was also run once on the extracted gm_unit at the crossings of the
+plan's operating conditions, with ``signoff sim CONFIG unit_op --corner CORNER
+--samples 0 -j 1`` (2026-12-22). CONFIG was a scratch configuration that
+includes signoff/meridian.toml and adds these corners. It is not committed,
+because the crossings are judged with the MAC's own shortest bench once the MAC
+exists. sf and fs were run at 27 °C. R and C do not reach a DC operating point,
+so the two runs with the opposite R and C only repeat ss and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - VDD (V)
+     - Temperature (°C)
+     - V_C (V)
+     - I (uA)
+     - gm (uS)
+     - gds (uS)
+     - gm/gds
+   * - ss
+     - 1.33
+     - -40
+     - 0.6706
+     - 0.906
+     - 21.53
+     - 0.656
+     - 32.8
+   * - ff
+     - 1.33
+     - 85
+     - 0.7723
+     - 5.683
+     - 48.05
+     - 3.986
+     - 12.06
+   * - sf
+     - 1.33
+     - 27
+     - 0.6317
+     - 1.997
+     - 31.63
+     - 1.339
+     - 23.6
+   * - sf
+     - 1.40
+     - 27
+     - 0.6635
+     - 2.616
+     - 36.77
+     - 1.592
+     - 23.1
+   * - sf
+     - 1.47
+     - 27
+     - 0.6955
+     - 3.329
+     - 41.90
+     - 1.855
+     - 22.6
+   * - fs
+     - 1.33
+     - 27
+     - 0.8113
+     - 4.060
+     - 41.31
+     - 2.989
+     - 13.8
+   * - fs
+     - 1.40
+     - 27
+     - 0.8408
+     - 4.855
+     - 45.62
+     - 3.237
+     - 14.1
+   * - fs
+     - 1.47
+     - 27
+     - 0.8708
+     - 5.732
+     - 50.01
+     - 3.490
+     - 14.3
+
+Two crossings matter for the compensation of the next step. ff at 85 °C and
+1.33 V has the lowest gm/gds of all (12.06, against 12.40 at ff_hot), and fs
+at 27 °C is nearly as low (13.8 to 14.3) with a trip point 85 mV above tt. The
+gm2 - gm3 window of the trim must be worked out at both, and the trim's range
+checked there, before the MAC's corners count as closed.
