@@ -1,9 +1,8 @@
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT
 PATCHES = sorted((ROOT / "tests/faults").glob("*.patch"))
 
 

@@ -1,11 +1,10 @@
-from pathlib import Path
-
 import pytest
 
+from conftest import CASES as ALL_CASES
 from meridian_mac.design import code_value
 from meridian_mac.measure import MeasureError, endpoint_linearity, main, read_file, read_values, row_linearity
 
-CASES = Path(__file__).parent / "cases" / "measure"
+CASES = ALL_CASES / "measure"
 
 LOG = """
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000

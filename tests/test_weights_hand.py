@@ -1,12 +1,12 @@
 import subprocess
-from pathlib import Path
 
 import pytest
 
+from conftest import ROOT
+from meridian_mac import design
 from meridian_mac.measure import read_file
 
-ROOT = Path(__file__).resolve().parents[1]
-MSB_UNITS = 8
+MSB_UNITS = design.units(design.BITS - 1)
 SWING_V = 0.05  # 25 mV on A and 25 mV on B, one inverter each
 
 
