@@ -33,9 +33,12 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# Hdl21 and its pins need Python 3.11 or 3.12, so this venv may use another Python than $(PYTHON).
 $(VENV_HDL)/.done: requirements-hdl21.txt
-	rm -rf $(VENV_HDL)
-	$(PYTHON) -m venv $(VENV_HDL)
+	@python=$$(scripts/hdl21-python '$(PYTHON)') && \
+	    echo "$(VENV_HDL): $$python ($$("$$python" -V 2>&1))" && \
+	    rm -rf $(VENV_HDL) && \
+	    "$$python" -m venv $(VENV_HDL)
 	$(VENV_HDL)/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 

@@ -20,6 +20,8 @@ The first `make` creates two virtual environments from pinned lists:
 | `.venv` | klayout, numpy, scipy, matplotlib, pytest | `requirements.txt` |
 | `.venv-hdl21` | hdl21 7.0.0, sky130-hdl21 7.0.0 | `requirements-hdl21.txt` |
 
+`.venv` is made with `python3`, or with the interpreter given as `make PYTHON=...`. Hdl21 7.0.0 installs only on Python 3.8 to 3.12, and the pinned numpy and pandas of `requirements-hdl21.txt` only on 3.11 and newer, so `.venv-hdl21` needs Python 3.11 or 3.12. It is made with that interpreter if it reports one of these versions, and otherwise with the first of `python3.12` and `python3.11` on `PATH` that runs and reports one. `make` prints which one it took, and stops with a message that names the versions needed if there is none.
+
 The netlist generators run in `.venv-hdl21` because Hdl21 pins its own dependencies. They write `build/spice/CELL.spice`. The layout generators use `klayout.db` with our own primitives and write `build/gds/CELL.gds`.
 
 ## Tools the project needs
