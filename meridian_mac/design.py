@@ -63,7 +63,7 @@ class Mos:
 
 # UNIT TRANSCONDUCTOR
 UNIT_NMOS = Mos(NMOS, w=0.42, l=1.0)
-UNIT_PMOS = Mos(PMOS, w=0.42, l=0.35)
+UNIT_PMOS = Mos(PMOS, w=0.42, l=0.45)
 
 # TAP WEIGHTS
 BITS = 4
