@@ -6,8 +6,7 @@ gm_weights: bit and code currents of gm_row with both outputs held at V_C
 
 vsupply vdd 0 {vdd}
 
-* REPLICA
-xrep vc vc_b vc_b vc vdd 0 gm_unit
+* The row's own replica units give V_C on VCM.
 evc vc_copy 0 vc 0 1
 
 * INPUT OFFSETS FROM V_C
@@ -23,7 +22,7 @@ vb3 b3 vc_copy dc 0
 * ROW WITH OUTPUTS HELD
 vp outp vc_copy dc 0
 vn outn vc_copy dc 0
-xrow a0 a1 a2 a3 b0 b1 b2 b3 outp outn vdd 0 gm_row
+xrow a0 a1 a2 a3 b0 b1 b2 b3 outp outn vc vdd 0 gm_row
 
 .control
 let swing = 0.025

@@ -29,6 +29,17 @@ DEVICE_RANGES = {
     "pfet_01v8": DeviceRange(w_min=0.42, w_max=1010.0, l_min=0.15, l_max=20.2),
 }
 
+# MIM capacitor: capm.6 keeps both sides of a plate from exceeding 40 um at once.
+MIM = "cap_mim_m3_1"
+MIM_SHORT_SIDE_MAX = 40.0
+
+
+def check_size(what, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+        raise SizeError(f"{what} = {value!r} is not a size in um")
+    if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+        raise SizeError(f"{what} = {value} um is off the kit's {GRID_UM} um grid")
+
 
 @dataclass(frozen=True)
 class Mos:
@@ -41,10 +52,7 @@ class Mos:
             raise SizeError(f"{self.device}: not a device of the kit that this library draws")
         limits = DEVICE_RANGES[self.device]
         for name, value in (("W", self.w), ("L", self.l)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
-                raise SizeError(f"{self.device}: {name} = {value!r} is not a size in um")
-            if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
-                raise SizeError(f"{self.device}: {name} = {value} um is off the kit's {GRID_UM} um grid")
+            check_size(f"{self.device}: {name}", value)
         # compare in grid steps so that 0.42 typed as a sum still counts as 0.42
         w, l = round(self.w / GRID_UM), round(self.l / GRID_UM)
         if w < round(limits.w_min / GRID_UM):
@@ -85,9 +93,17 @@ ROW_ORDER = (3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3)
 DUMMY = "dummy"
 DUMMIES_PER_END = 1
 
+# VCM comes from replica units inside the row, so that their trip point follows
+# the array's gradient. They are put in before the given places of ROW_ORDER.
+REPLICA = "replica"
+REPLICA_BEFORE = (3, 5, 10, 12)
+
 
 def row_slots():
-    return (DUMMY,) * DUMMIES_PER_END + ROW_ORDER + (DUMMY,) * DUMMIES_PER_END
+    units = []
+    for index, bit in enumerate(ROW_ORDER):
+        units += [REPLICA] * REPLICA_BEFORE.count(index) + [bit]
+    return (DUMMY,) * DUMMIES_PER_END + tuple(units) + (DUMMY,) * DUMMIES_PER_END
 
 
 def check_row():
@@ -96,6 +112,82 @@ def check_row():
             raise ValueError(f"row holds {ROW_ORDER.count(bit)} units of bit {bit}, not {units(bit)}")
     if len(ROW_ORDER) != 2 ** BITS - 1:
         raise ValueError(f"row holds {len(ROW_ORDER)} units, not {2 ** BITS - 1}")
+    slots = row_slots()
+    if slots != slots[::-1]:
+        raise ValueError("the row with its replica units is not symmetric about its centre")
 
 
 check_row()
+
+
+# SWITCH BOXES
+# Bit q has 2^q switch slices, each of four transmission gates and an inverter
+# for the complement, so every switch node sees the same time constant.
+TGATE_NMOS = Mos(NMOS, w=0.84, l=0.15)
+TGATE_PMOS = Mos(PMOS, w=0.84, l=0.35)
+LOCAL_INV_NMOS = Mos(NMOS, w=0.42, l=0.15)
+LOCAL_INV_PMOS = Mos(PMOS, w=0.84, l=0.35)
+
+
+def slices(bit):
+    return units(bit)
+
+
+# GM2/GM3 TRIM
+# One trim cell is about 0.08 of a unit inverter at tt. Its long devices set the
+# fraction and keep its trip point near the unit's; the series switches cut its
+# supplies when its finger is off.
+TRIM_NMOS = Mos(NMOS, w=0.42, l=14.5)
+TRIM_PMOS = Mos(PMOS, w=0.42, l=3.3)
+TRIM_SWITCH_NMOS = Mos(NMOS, w=0.42, l=0.15)
+TRIM_SWITCH_PMOS = Mos(PMOS, w=0.42, l=0.35)
+TRIM_BITS = 3
+GM2_CELLS = 12
+GM3_BASE_CELLS = 5
+TRIM_FINGER_CELLS = (1, 2, 4)  # cells of finger f, switched by TRIM[f]
+
+
+def gm3_cells(code):
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {code} is not a {TRIM_BITS}-bit code")
+    return GM3_BASE_CELLS + sum(count for bit, count in enumerate(TRIM_FINGER_CELLS) if code >> bit & 1)
+
+
+def check_trim():
+    if len(TRIM_FINGER_CELLS) != TRIM_BITS:
+        raise ValueError(f"{len(TRIM_FINGER_CELLS)} trim fingers for {TRIM_BITS} trim bits")
+    if gm3_cells(2 ** TRIM_BITS - 1) != GM2_CELLS:
+        raise ValueError("gm3 at the highest trim code must equal gm2")
+
+
+check_trim()
+
+
+# RESET
+RESET_SHORT_NMOS = Mos(NMOS, w=40.0, l=0.15)
+RESET_SHORT_PMOS = Mos(PMOS, w=40.0, l=0.35)
+RESET_TIE_NMOS = Mos(NMOS, w=20.0, l=0.15)
+RESET_TIE_PMOS = Mos(PMOS, w=20.0, l=0.35)
+RESET_INV_NMOS = Mos(NMOS, w=1.0, l=0.15)
+RESET_INV_PMOS = Mos(PMOS, w=2.0, l=0.35)
+
+
+# CAPACITORS (um)
+@dataclass(frozen=True)
+class Plate:
+    w: float
+    l: float
+
+    def __post_init__(self):
+        for name, value in (("W", self.w), ("L", self.l)):
+            check_size(f"MIM plate: {name}", value)
+        if min(self.w, self.l) >= MIM_SHORT_SIDE_MAX:
+            raise SizeError(f"MIM plate {self.w} x {self.l} um has no side under {MIM_SHORT_SIDE_MAX} um")
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{MIM}"
+
+
+INTEGRATION_CAP = Plate(w=65.5, l=30.5)  # one on each output, about 4 pF
+VCM_CAP = Plate(w=31.5, l=31.5)  # about 2 pF

@@ -111,9 +111,16 @@ def test_code_out_of_range_is_refused(code):
 # COMMON-CENTROID ROW
 def test_row_has_a_dummy_at_each_end():
     slots = design.row_slots()
-    assert len(slots) == 17
+    assert len(slots) == 21
     assert slots[0] == design.DUMMY and slots[-1] == design.DUMMY
     assert design.DUMMY not in slots[1:-1]
+
+
+def test_replica_units_keep_the_row_symmetric():
+    slots = design.row_slots()
+    assert slots.count(design.REPLICA) == 4
+    assert slots == slots[::-1]
+    assert [entry for entry in slots if entry not in (design.DUMMY, design.REPLICA)] == list(design.ROW_ORDER)
 
 
 def test_unit_counts_per_bit():

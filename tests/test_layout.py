@@ -3,32 +3,20 @@ import pytest
 
 from meridian_mac import design
 from meridian_mac.layout import gm
-from meridian_mac.layout.layers import DRAWING, LABEL
+
+from drawn_row import DrawnRowError, centroids, slot_order
+from gds import labels, read, region, written
 
 
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*DRAWING[name]))).merged()
 
 
-def labels(layout, cell, metal):
-    found = {}
-    for shape in cell.shapes(layout.layer(*LABEL[metal])).each():
-        if shape.is_text():
-            found[shape.text.string] = shape.text.trans.disp
-    return found
 
 
 @pytest.fixture(scope="module")
 def row_gds(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds") / "gm_row.gds"
-    gm.gm_row().write(path)
-    return read(path)
+    return written(tmp_path_factory, gm.gm_row())
 
 
 def bus_vias(layout, cell):
@@ -52,7 +40,7 @@ def strips(layout, cell, implant):
 def test_every_bus_has_its_label(row_gds):
     layout, cell = row_gds
     names = set(labels(layout, cell, "met2"))
-    expected = {f"A{bit}" for bit in range(4)} | {f"B{bit}" for bit in range(4)} | {"OUTP", "OUTN"}
+    expected = {f"A{bit}" for bit in range(4)} | {f"B{bit}" for bit in range(4)} | {"OUTP", "OUTN", "VCM"}
     assert names == expected
     assert set(labels(layout, cell, "met1")) == {"VDD", "VSS"}
 
@@ -64,17 +52,47 @@ def test_drawn_unit_counts_and_dummies(row_gds):
         assert len(vias[f"A{bit}"]) == design.units(bit)
         assert len(vias[f"B{bit}"]) == design.units(bit)
     assert len(vias["OUTP"]) == len(vias["OUTN"]) == 15
+    assert len(vias["VCM"]) == 4 * design.row_slots().count(design.REPLICA) == 16
 
     n_strips = strips(layout, cell, "nsdm")
     p_strips = strips(layout, cell, "psdm")
-    assert len(n_strips) == len(p_strips) == 17
-    connected = {round(x, 3) for xs in vias.values() for x in xs}
-    for end in (n_strips[0], n_strips[-1]):
-        left, right = end.left * layout.dbu, end.right * layout.dbu
-        assert not [x for x in connected if left <= x <= right], "an end slot is wired to a bus"
-    for middle in n_strips[1:-1]:
-        left, right = middle.left * layout.dbu, middle.right * layout.dbu
-        assert len([x for x in connected if left <= x <= right]) == 4
+    assert len(n_strips) == len(p_strips) == len(design.row_slots()) == 21
+
+
+def test_drawn_order_is_the_design_order(row_gds):
+    order = slot_order(*row_gds)
+    assert order == design.row_slots()
+    assert order[0] == order[-1] == design.DUMMY
+    assert [entry for entry in order if entry not in (design.DUMMY, design.REPLICA)] == list(design.ROW_ORDER)
+
+
+def test_drawn_order_is_common_centroid(row_gds):
+    order = slot_order(*row_gds)
+    assert order == order[::-1]
+    for entry, offset in centroids(order).items():
+        assert offset == 0, f"{entry} has its centroid {offset} slots off the centre"
+
+
+def test_miswired_slot_is_refused(tmp_path):
+    slots = [gm.Slot(None, None), gm.Slot("A0", "B0", drain_a="OUTP", drain_b="OUTN"), gm.Slot(None, None)]
+    path = tmp_path / "miswired.gds"
+    gm.transconductor_row("miswired", slots, gm.ROW_BUSES).write(path)
+    with pytest.raises(DrawnRowError, match="wired as"):
+        slot_order(*read(path))
+
+
+def test_layout_without_units_is_refused(tmp_path):
+    path = tmp_path / "empty.gds"
+    layout = db.Layout()
+    layout.create_cell("empty")
+    layout.write(str(path))
+    with pytest.raises(DrawnRowError, match="no unit"):
+        slot_order(*read(path))
+
+
+def test_centroids_find_an_offset_in_either_direction():
+    assert centroids((0, 1, 1))[0] == -1
+    assert centroids((1, 1, 0))[0] == 1
 
 
 def test_drawn_centroids_at_row_centre(row_gds):
@@ -99,7 +117,7 @@ def test_guard_rings_are_closed_and_the_only_taps(row_gds):
         assert polygon.holes() == 1, f"the {implant} ring is not closed"
         hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
         devices = region(layout, cell, "diff") & region(layout, cell, "nsdm" if implant == "psdm" else "psdm")
-        assert devices.count() == 17
+        assert devices.count() == len(design.row_slots())
         assert (devices - hole).is_empty(), f"a device lies outside the {implant} ring"
         nwell = region(layout, cell, "nwell")
         assert (ring - nwell).is_empty() == well_inside

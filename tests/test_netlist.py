@@ -12,11 +12,13 @@ from meridian_mac import design
 
 HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 NETLIST_CASES = CASES / "netlist"
-CELLS = ("gm_unit", "gm_row")
+CELLS = ("gm_unit", "gm_row", "switch_slice", "switch_boxes", "trim_cell", "compensation", "reset", "mac")
 KIT_CELLS = {f"sky130_fd_pr__{device}" for device in design.DEVICE_RANGES}
+MIM_CELL = f"sky130_fd_pr__{design.MIM}"
 UNIT_PORTS = ["A", "B", "OUTP", "OUTN", "VDD", "VSS"]
-ROW_PORTS = ["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3", "OUTP", "OUTN", "VDD", "VSS"]
+ROW_PORTS = ["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3", "OUTP", "OUTN", "VCM", "VDD", "VSS"]
 MOS_PINS = ("d", "g", "s", "b")
+MIM_PINS = ("c0", "c1")
 
 
 # SPICE READER
@@ -127,10 +129,11 @@ def flatten(subckts, top, nets=None, path=""):
     for instance in cell.instances:
         outer = [nets.get(net, f"{path}{net}") for net in instance.nets]
         name = f"{path}{instance.name}"
-        if instance.cell in KIT_CELLS:
-            if len(outer) != len(MOS_PINS):
-                raise SpiceError(f"line {instance.line}: {instance.cell} needs {len(MOS_PINS)} nets")
-            devices.append((name, instance.cell, dict(zip(MOS_PINS, outer)), instance.params))
+        if instance.cell in KIT_CELLS or instance.cell == MIM_CELL:
+            pins = MIM_PINS if instance.cell == MIM_CELL else MOS_PINS
+            if len(outer) != len(pins):
+                raise SpiceError(f"line {instance.line}: {instance.cell} needs {len(pins)} nets")
+            devices.append((name, instance.cell, dict(zip(pins, outer)), instance.params))
             continue
         inner = subckt(subckts, instance.cell)
         if len(outer) != len(inner.ports):
@@ -208,6 +211,8 @@ def test_unit_inverter(netlists, gate, drain):
 def expected_unit_nets(entry):
     if entry == design.DUMMY:
         return ["VSS", "VSS", "VDD", "VDD", "VDD", "VSS"]
+    if entry == design.REPLICA:
+        return ["VCM", "VCM", "VCM", "VCM", "VDD", "VSS"]
     return [f"A{entry}", f"B{entry}", "OUTP", "OUTN", "VDD", "VSS"]
 
 
@@ -230,7 +235,7 @@ def test_row_flattens_to_own_unit(netlists):
     assert subckt(subckts, "gm_unit").ports == UNIT_PORTS
     devices = flatten(subckts, "gm_row")
     kinds = Counter((cell, params["w"], params["l"]) for _, cell, _, params in devices)
-    assert kinds == {mos_kind(design.UNIT_NMOS): 34, mos_kind(design.UNIT_PMOS): 34}
+    assert kinds == {mos_kind(design.UNIT_NMOS): 42, mos_kind(design.UNIT_PMOS): 42}
 
 
 def test_row_units_per_bit(netlists):
@@ -240,6 +245,7 @@ def test_row_units_per_bit(netlists):
         assert drains[f"A{bit}", "OUTN"] == design.units(bit) == [1, 2, 4, 8][bit]
         assert drains[f"B{bit}", "OUTP"] == design.units(bit)
     assert drains["VSS", "VDD"] == 4
+    assert drains["VCM", "VCM"] == 8
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -1,7 +1,9 @@
 import sys
 from pathlib import Path
 
-from .gm import CELLS
+from . import gm, mac, reset, switches, trim
+
+CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS}
 
 
 def main(argv):

@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 from .. import design
 from .primitives import (
-    IMPLANT_ENCLOSURE, LI_LICON_ENCLOSURE_END, LICON, LVTN_GATE_ENCLOSURE, MCON, MET1_LINE,
+    IMPLANT_ENCLOSURE, LICON, LVTN_GATE_ENCLOSURE, MCON, MET1_LINE,
     MET1_MCON_ENCLOSURE_END, MET2_LINE, NWELL_ENCLOSURE, POLY_ENDCAP, POLY_LICON_ENCLOSURE,
-    POLY_LICON_ENCLOSURE_END, SD_LENGTH, TAP_WIDTH, Drawing, licon_on_diff, mos_strip,
+    POLY_LICON_ENCLOSURE_END, SD_LENGTH, TAP_WIDTH, Block, Drawing, licon_on_diff, mos_strip,
     poly_contact, snap, tap_ring, via_stack,
 )
 
@@ -22,6 +22,8 @@ WELL_MARGIN = 0.3
 class Slot:
     gate_a: str | None  # None for a dummy
     gate_b: str | None
+    drain_a: str = "OUTN"
+    drain_b: str = "OUTP"
 
 
 def unit_columns():
@@ -78,10 +80,23 @@ def transconductor_row(name, slots, buses):
 
     buses lists the metal-2 nets from bottom to top; they must include OUTP and OUTN and every gate net.
     """
+    drawing = Drawing(name)
+    block = draw_row(drawing, slots, buses)
+    for net in buses:
+        layer, x1, y1, x2, y2 = block.pins[net][0]
+        drawing.pin(layer, net, x1, y1, x1 + 0.5, y2)
+    for net in ("VSS", "VDD"):
+        layer, x1, y1, x2, y2 = block.pins[net][0]
+        drawing.pin(layer, net, x1, y1, x1 + 0.5, y2)
+    return drawing
+
+
+def draw_row(drawing, slots, buses):
+    """Draws the row into drawing without labels. The pins are each bus's whole metal-2 line and the
+    metal-1 sides of the rings (VSS below, VDD above)."""
     columns = unit_columns()
     rows = unit_rows(len(buses))
     bus_y = dict(zip(buses, rows["buses"]))
-    drawing = Drawing(name)
     n, p = design.UNIT_NMOS, design.UNIT_PMOS
     half_contact = MCON / 2 + MET1_MCON_ENCLOSURE_END
 
@@ -130,7 +145,7 @@ def transconductor_row(name, slots, buses):
             top = rows["top"] if dummy else p_mid + half_contact
             drawing.rect("met1", x - MET1_LINE / 2, n_mid - half_contact, x + MET1_LINE / 2, top)
         if not dummy:
-            for key, net in (("gate_a", slot.gate_a), ("gate_b", slot.gate_b), ("drain_a", "OUTN"), ("drain_b", "OUTP")):
+            for key, net in (("gate_a", slot.gate_a), ("gate_b", slot.gate_b), ("drain_a", slot.drain_a), ("drain_b", slot.drain_b)):
                 via_stack(drawing, x0 + columns[key], bus_y[net], "met1", "met2")
 
     # IMPLANTS AND THRESHOLD
@@ -148,14 +163,15 @@ def transconductor_row(name, slots, buses):
     drawing.rect("nwell", outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
     assert WELL_MARGIN >= NWELL_ENCLOSURE
 
-    # BUSES AND PINS
+    # BUSES
     bus_left, bus_right = left - TAP_WIDTH, right + TAP_WIDTH
+    block = Block("row", (bus_left, -IMPLANT_ENCLOSURE, bus_right, rows["top"] + WELL_MARGIN))
     for net, y in bus_y.items():
         drawing.rect("met2", bus_left, y - MET2_LINE / 2, bus_right, y + MET2_LINE / 2)
-        drawing.pin("met2", net, bus_left, y - MET2_LINE / 2, bus_left + 0.5, y + MET2_LINE / 2)
-    drawing.pin("met1", "VSS", bus_left, 0.0, bus_left + 0.5, TAP_WIDTH)
-    drawing.pin("met1", "VDD", bus_left, rows["top"] - TAP_WIDTH, bus_left + 0.5, rows["top"])
-    return drawing
+        block.add(net, "met2", bus_left, y - MET2_LINE / 2, bus_right, y + MET2_LINE / 2)
+    block.add("VSS", "met1", bus_left, 0.0, bus_right, TAP_WIDTH)
+    block.add("VDD", "met1", bus_left, rows["top"] - TAP_WIDTH, bus_right, rows["top"])
+    return block
 
 
 # CELLS
@@ -163,15 +179,28 @@ def gm_unit():
     return transconductor_row("gm_unit", [Slot("A", "B")], ["OUTN", "A", "B", "OUTP"])
 
 
-def gm_row():
+ROW_BUSES = (["OUTN"] + [f"A{bit}" for bit in range(design.BITS)] + ["VCM"]
+             + [f"B{bit}" for bit in range(design.BITS)] + ["OUTP"])
+
+
+def row_slots():
     slots = []
     for entry in design.row_slots():
         if entry == design.DUMMY:
             slots.append(Slot(None, None))
+        elif entry == design.REPLICA:
+            slots.append(Slot("VCM", "VCM", "VCM", "VCM"))
         else:
             slots.append(Slot(f"A{entry}", f"B{entry}"))
-    buses = ["OUTN"] + [f"A{bit}" for bit in range(design.BITS)] + [f"B{bit}" for bit in range(design.BITS)] + ["OUTP"]
-    return transconductor_row("gm_row", slots, buses)
+    return slots
+
+
+def gm_row_block(drawing):
+    return draw_row(drawing, row_slots(), ROW_BUSES)
+
+
+def gm_row():
+    return transconductor_row("gm_row", row_slots(), ROW_BUSES)
 
 
 CELLS = {"gm_unit": gm_unit, "gm_row": gm_row}

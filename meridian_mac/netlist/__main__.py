@@ -3,7 +3,10 @@ from pathlib import Path
 
 import hdl21 as h
 
-from .gm import CELLS
+from .gm import CELLS as GM_CELLS
+from .mac import CELLS as MAC_CELLS
+
+CELLS = {**GM_CELLS, **MAC_CELLS}
 
 
 def main(argv=None):
