@@ -2,15 +2,18 @@ Design review
 =============
 
 This is the project's record of the findings raised against the plan and of
-how each one is covered. The first table holds the findings DR-1 to DR-12 of
+how each one is covered. The first table holds the findings DR-1 to DR-19 of
 the design review of the architecture. The second holds four cases of a later
-review of the plan, SR-1 to SR-4.
+review of the plan, SR-1 to SR-4. The third holds the cases that our own
+measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to step 1 of the plan's order of work (the skeleton, the
-layout primitives, the unit transconductor gm_unit and the common-centroid row
-gm_row with dummies and guard ring, their DRC, LVS and extraction in sign-off,
-the unit_op and gm_weights benches, and the guard-ring fault). An open finding
-names the step of that order that will cover it.
+The status refers to the first part of step 2 of the plan's order of work: the
+whole cell mac (the row with its replica units, the switch boxes, the gm2/gm3
+compensation with its trim, the reset and the capacitors) through DRC, LVS and
+extraction in sign-off, with the schematic study of its trim windows and
+output common mode. Step 1 built the skeleton, the primitives, gm_unit and
+gm_row, the unit_op and gm_weights benches and the guard-ring fault. An open
+finding names the step of that order that will cover it.
 
 Plan review findings
 --------------------
@@ -70,8 +73,12 @@ Plan review findings
      - The gates of bit q are 2^q unit gates, so every switch node has the
        same time constant.
      - mac_inl alternating case and the stretch row dynamic
-     - Open, step 2 (mac_inl, dynamic at tt) and step 7 (other corners). The
-       figure is defined by SR-4.
+     - Sizes drawn in step 2: bit q has 2^q identical switch slices (cells
+       switch_slice and switch_boxes), each of four transmission gates of
+       NMOS 0.84/0.15 um and PMOS 0.84/0.35 um and its own inverter for the
+       complement. The figure stays open for mac_inl (dynamic at tt) and step
+       7 (other corners), and is defined by SR-4. BF-2 gives the settling of
+       one slice at each corner.
    * - DR-5
      - The gain bench cannot see its own stability rule, and a negative G
        stops the run
@@ -166,7 +173,124 @@ Plan review findings
      - minor
      - Budget of 4,600 um2, with the plates placed beside the devices.
      - DRC of the capacitors and the area row
-     - Open, step 2 (DRC) and step 4 (area)
+     - Drawn in step 2: each integration plate is 65.5 x 30.5 um (about
+       4.0 pF, short side 30.5 um) and the VCM plate 31.5 x 31.5 um (about
+       2.0 pF), 4,988 um2 of capm in all, with nothing under them. DRC of mac
+       passes in Magic's full rules and the KLayout deck, and
+       tests/test_layout_mac.py checks the short sides and the empty space
+       under the plates from the drawn GDS. The area row stays open for step
+       4.
+   * - DR-13
+     - The trim cannot hold the gain at ff without losing stability when cold
+     - With the first unit (PMOS 0.42/0.35 um) at ff and 1.47 V, r = g_node /
+       gm is 0.908 at -40 °C and 1.372 at 85 °C. 26 dB at 85 °C needs
+       gm2 - gm3 of at least 0.722 units and stability at -40 °C at most
+       0.758, a window of 0.036 units against trim steps of 0.15.
+     - blocks a requirement
+     - Unit PMOS 0.42/0.45 um, gm2 = 1 unit, gm3 trimmed in steps of 0.08
+       units down to gm2.
+     - unit_op at the temperature ends, mac_gain with the trim table, and the
+       gm3 fault
+     - Unit resized in step 2. unit_op at both temperature ends of every
+       process reproduces the plan's 0.45 um column within 0.3 % (report
+       "Unit transconductor operating point", sections At the temperature ends
+       and Why the PMOS is 0.45 um), with gm/gds of 28.7 and 19.4 at ff,
+       -40 and 85 °C. The windows of the drawn compensation are in the report
+       "MAC cell", section Trim windows. mac_gain and the gm3 fault are the
+       next part of step 2.
+   * - DR-14
+     - The reset cannot drive the outputs through VCM
+     - The replica's output conductance is about one unit gm (36 uS at tt),
+       so it charges 2 x 4 pF with tau of about 220 ns, against a 6.25 ns
+       reset slot.
+     - degrades margin
+     - The reset shorts OUTP to OUTN and clears the differential charge
+       through the switch alone; VCM only holds the outputs and gets about
+       2 pF of decoupling. The residue after a full-scale window stays below
+       1 %.
+     - mac_window residue and its own row
+     - Drawn in step 2 (cell reset): a short switch of NMOS 40/0.15 um and
+       PMOS 40/0.35 um and two ties to VCM of half that width, and a 2.0 pF
+       VCM plate. VCM now comes from eight replica inverters in the row, so
+       its output conductance is about eight unit gm. BF-3 gives the residue
+       of the drawn sizes in a schematic run. The row waits for mac_window.
+   * - DR-15
+     - The trim range leaves ss with no stable code once the fingers are drawn
+     - Drawn as series stacks, the fingers give 0.76 of their nominal gm at ss
+       and -40 °C and 0.90 at ff and 85 °C, so that at ss and -40 °C with
+       k = 7 no code meets the 10 % rule.
+     - blocks a requirement
+     - The trim runs down to gm3 = gm2; gm2, the base and the fingers of gm3
+       are built from one trim cell; the windows are taken from the drawn
+       cells with their switches.
+     - unit_op and mac_gain on the drawn fingers at ss and -40 °C, and the
+       trim table
+     - Covered on the schematic in step 2, with a change of the plan's split
+       (BF-1): one long-device trim cell, gm2 = 12 cells, gm3 = 5 + k cells.
+       Every process has a code that is stable at both temperature ends with
+       at least 26 dB at its corner temperature: k = 3 at tt (38.52 dB), k = 5
+       at ss (35.62 dB at 85 °C) and k = 2 at ff (30.13 dB at 85 °C, 39.29 dB
+       at -40 °C), in the report "MAC cell", section Trim windows. mac_gain
+       repeats it on the extracted mac in the next part of step 2.
+   * - DR-16
+     - The CI estimate leaves out the fault runs
+     - The open-bitline and aliased-write entries repeat rf_pattern at four
+       corners, about 41 CPU minutes each, and the MAC faults about 5, so the
+       total is about 190 CPU minutes, 95 on 2 cores.
+     - blocks a requirement
+     - Fault runs counted in the budget. The register-file rate is measured on
+       the real extracted deck, and its decks get their own cheaper setup.
+     - CPU minutes per bench and per fault in every closing note
+     - Open, step 3 (register file). The CI time of this step is under `CI
+       time`_.
+   * - DR-17
+     - The output common mode follows VCM errors with a gain of about -7
+     - 15 units per side take VCM as input against a G_cm of about 2.3 unit
+       gm. A 20 mV difference between VCM and the array's trip point takes
+       the gain at ff_hot from 30.2 to 25.0 dB. One replica inverter
+       mismatches the array by about 9 mV sigma.
+     - degrades margin
+     - The gain row and the stability rule must hold with VCM 3 sigma off the
+       array's trip point: a replica of several units in the row, a
+       common-mode pair, or a slow common-mode loop.
+     - mac_gain with free common mode, the stretch row gain_mismatch, and 40
+       mismatch samples of mac_gain at ff_hot and ss -40 °C with the
+       crossings
+     - Replica of four units (eight inverters) placed symmetrically in the
+       row, chosen in step 2 by schematic simulation (report "MAC cell",
+       sections Output common mode and Means of holding the common mode).
+       Measured over 200 samples, 3 sigma of VCM less the array's trip point
+       is 10.1 mV at ff_hot and 13.0 mV at ss and -40 °C. With VCM that far
+       off, the code chosen at nominal VCM keeps 27.22 dB at ff_hot and
+       G_dm / gm2 of at least 0.109 at ss and -40 °C and 0.101 at tt. A
+       1-unit replica loses the gain row (25.21 dB), and a common-mode pair
+       loses it even at nominal VCM (25.61 dB) because its cross-coupled half
+       counts as gm2 at the ports. In 40 samples of the whole cell one die at
+       tt fails the rule at -40 °C with k = 3; a search on that die takes
+       k = 4 (35.66 dB). mac_gain with free common mode and its mismatch runs
+       are the next part of step 2.
+   * - DR-18
+     - rf_pattern misses half of the writes that also reach another word
+     - Of the 240 ordered pairs, the 41-cycle schedule misses 116.
+     - degrades margin
+     - 49 cycles: write ascending, read descending, write complements
+       descending, read ascending, with the address in the low nibble and the
+       address plus one in the high nibble.
+     - Unit test of the schedule against every aliased pair, and the
+       alias_write_address fault
+     - Open, step 3
+   * - DR-19
+     - The dynamic error and the reset residue measure the wrong thing
+     - Against static steps taken from reset, an ideal leaky integrator at
+       ff_hot reports step errors of +0.16 to -0.91 LSB with no switching
+       error at all. A reset that meets 1 % in mac_inl leaves 2.9 % after a
+       full window.
+     - minor
+     - Each dynamic step is predicted from the static charge and the output
+       level at its start, with the leak of the measured G_dm and C. The
+       residue is taken after the full-scale window of mac_window.
+     - mac_inl dynamic case and mac_window residue
+     - Open, step 2 (mac_inl and mac_window)
 
 Second review of the plan
 -------------------------
@@ -244,6 +368,86 @@ built, and the fix suggested by the review is one way to meet it.
        that the start-up is not counted as switching error.
      - degrades margin
      - Not built yet, listed in signoff/pending
+
+Findings from the built cells
+-----------------------------
+
+These are the cases in which our own runs of the built cells contradicted the
+plan or showed something it did not foresee. The run is named with each. BF-2
+and BF-3 come from the study decks switch_settle and reset_residue, run on the
+schematics with ``signoff sim signoff/characterisation.toml switch_settle
+reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
+(2026-12-22), where ss_cold is ss at 1.33 V and -40 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 12 32 28 9 14
+
+   * - No.
+     - Title
+     - Case and run
+     - Fix
+     - Severity
+     - Status
+   * - BF-1
+     - A long-device trim cell tracks the unit, so the plan's split changes
+     - The plan expected fractional fingers to track the unit badly (0.76 of
+       nominal at ss and -40 °C, 0.90 at ff and 85 °C for a stack). One
+       inverter of NMOS 0.42/14.5 um and PMOS 0.42/3.3 um gave 0.0757 of a
+       unit's gm at ss and -40 °C, 0.0802 at tt and 27 °C and 0.0815 at ff and
+       85 °C, so within 6 % of its tt value everywhere, with a gds of about
+       0.5 % of a unit's gm. Its trip point lies 36 mV below the unit's at ss
+       and -40 °C and 7 mV above at ff and 85 °C.
+     - The trim cell is that inverter with a series switch in each supply
+       path. gm2 is 12 cells (0.96 unit at tt), gm3 is 5 + k cells, so one
+       step is 0.08 unit and k = 7 gives gm3 = gm2 exactly, as the plan asks;
+       gm2 is 0.96 unit instead of 1 because 0.08 unit does not divide 1.
+     - degrades margin
+     - Drawn in step 2 (cells trim_cell and compensation). The windows are in
+       the report "MAC cell", section Trim windows.
+   * - BF-2
+     - The switch nodes settle slowly at ss and -40 °C
+     - Transmission gates pass a level near mid-rail, where both devices have
+       little overdrive. One slice of the drawn sizes driving one unit and
+       3 fF of wiring, with its input 25 mV above VCM and its enable stepped,
+       settles within 0.3 mV of 25 mV 1 ns after the step at tt, ff_cold and
+       ff_hot and within 0.01 mV 3 ns after it at ss (85 °C), but at ss and
+       -40 °C (a crossing) it is still 2.7 mV short 6 ns after the step. In an
+       earlier run of our own, outside sign-off, gates of twice the width left
+       0.4 mV there, with a larger kick at the edge.
+     - None yet. All slices have the same time constant (DR-4), so the lag is
+       a delay common to every bit; mac_inl at the crossings judges whether
+       it costs INL or dynamic error there.
+     - degrades margin
+     - Open, listed under crossings:* in signoff/pending, for the crossing runs
+       of step 7.
+   * - BF-3
+     - The reset switches must be wide
+     - For the same reason the reset's switches are weak at the outputs' level.
+       With the drawn sizes (short switch NMOS 40/0.15 um and PMOS 40/0.35 um,
+       ties of half that width) and 4 pF on each output, a differential of
+       0.3 V falls to 0.0002 % in 6.25 ns at ss (85 °C), below 1e-5 % at tt,
+       ff_cold and ff_hot, and to 0.36 % at ss and -40 °C. In an earlier run
+       of our own, outside sign-off, two thirds of the width (26.9 um) left
+       1.4 % at ss and -40 °C.
+     - Sizes as drawn. The residue row itself is mac_window's, on the extracted
+       cell.
+     - minor
+     - Open, step 2 (mac_window)
+   * - BF-4
+     - mac is larger than the plan's lines for it
+     - The outline of mac is 147.0 x 99.45 um, 14,619 um2 (sign-off's area
+       figure, 2026-12-22), against 4,000 um2 for the array, switch boxes,
+       compensation and replica and 5,600 um2 for the capacitors. The blocks
+       themselves take 4,036 um2 (row 765, switch boxes 574, compensation
+       2,401, reset 296) and the plates 4,988 um2 of capm. The rest is the
+       routing channels, the supply straps and spines, and space left beside
+       the compensation block.
+     - None yet. The floorplan can lose about a tenth by moving the reset
+       under the band, and more by giving the compensation block a squarer
+       shape.
+     - degrades margin
+     - Open, for the tile and its area row in step 4
 
 CI time
 -------

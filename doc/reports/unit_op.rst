@@ -4,7 +4,8 @@ Unit transconductor operating point
 The unit transconductor gm_unit is a pair of inverters with NMOS nfet_01v8_lvt
 0.42/1.0 um and PMOS pfet_01v8_lvt 0.42/0.45 um. Inverter A is driven by A and
 drives OUTN, inverter B is driven by B and drives OUTP. The row gm_row holds 15
-units, 2^q of them for bit q, on shared outputs. This note gives the operating
+units, 2^q of them for bit q, on shared outputs, and four replica units with
+every input on its own output, which give VCM. This note gives the operating
 point of one inverter at the four corners and at both temperature ends of each
 process, the bit and code currents of the row with their mismatch, and the unit
 at the crossings of the operating conditions. The figures are compared with
@@ -33,7 +34,13 @@ current is that of inverter A alone plus the leakage of one off NMOS. gm and
 gds are small-signal values at the operating point (an AC analysis at 1 Hz with
 the stimulus on the input, then on the output).
 
-gm_weights holds gm_row with OUTP and OUTN held at V_C of a replica unit. A
+gm_weights holds gm_row with OUTP and OUTN held at V_C, the trip point that
+the row's own replica units give on VCM. (The runs below were made while the
+bench took V_C from a separate replica unit, before the replica units joined
+the row. On the schematic at tt the bench with the row's replica gives the
+same bit currents to five digits, 1.7938, 3.5877, 7.1753 and 14.351 uA, with
+``signoff sim signoff/meridian.toml gm_weights --corner tt --schematic
+--samples 0 -j 1``, 2026-12-22.) A
 driven bit has A at V_C + 25 mV and B at V_C - 25 mV, and every other input is
 parked at V_C. Each bit is driven alone, and then every code is applied with
 bit 1 driven crossed, as its switch box connects it. A current is the one that
@@ -542,6 +549,11 @@ over the extracted samples.
 The output offset is the current OUTP - OUTN with every input at V_C. If the
 30 inverters of the row are independent, 1.61 uA is about 0.29 uA per
 inverter, against the plan's 0.40 uA for the first unit.
+
+With the four replica units in the row, the draws fall on other devices, and
+``signoff run signoff/meridian.toml`` (2026-12-22, on the extracted row of the
+commit that drew mac) gives 0.174 LSB for mean plus three sigma. The other
+figures of the table were not taken again.
 
 This is the static DNL of the row alone. The specification's dnl row is
 measured on the whole MAC by mac_inl in the next step.

@@ -2,7 +2,19 @@
 
 meridian-mac is a Python library of SKY130 layout primitives and the mixed-signal blocks built from them. The first release holds a 4-bit inverter-transconductor MAC (tap weights 1, -2, 4 and 8, sign-twisting switch boxes, gm2/gm3 compensation with a 3-bit trim, integration capacitors with reset) and a 16x8 dual-port register file of our own 8T cell, at 1.4 V.
 
-What is built so far is the unit transconductor (`gm_unit`) and its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, a dummy unit at each end, a closed guard ring as the only body tie). Everything else of the release is listed in `signoff/pending`.
+What is built so far is the cell `mac` with its blocks, each also a cell of its own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. They pass DRC, LVS and extraction in sign-off. Everything else of the release, the MAC's benches among it, is listed in `signoff/pending`.
+
+The MAC's ports are those of the plan, with the buses written bit by bit:
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | differential input around VCM |
+| VCM | output | trip point of the replica units in the row |
+| B0 to B3 | input | tap code B[3:0] (bit 1 has the weight -2) |
+| TRIM0 to TRIM2 | input | gm3 trim code TRIM[2:0] |
+| RST | input | shorts OUTP to OUTN and ties both to VCM while high |
+| OUTP, OUTN | output | integrator outputs |
+| VDD, VSS | supply | 1.4 V and ground |
 
 ## Commands
 
@@ -36,9 +48,9 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 |---|---|
 | `meridian_mac/design.py` | sizes and counts, read by both generators |
 | `meridian_mac/netlist/` | Hdl21 generators |
-| `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings) and the block generators |
+| `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates) and the block generators |
 | `meridian_mac/measure.py` | reading of bench output, INL and DNL |
 | `benches/` | ngspice decks for sign-off and characterisation |
-| `signoff/` | configuration, limits and the pending list |
+| `signoff/` | configuration, limits and the pending list; `characterisation.toml` adds the study benches and the crossings for `signoff sim` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted patches |
 | `doc/` | design review and reports |
