@@ -473,3 +473,13 @@ number of cores).
        system, with the 40 mismatch samples of row_dnl_mismatch and the
        guard-ring fault. Both runs were made on 2026-12-22. No 2-core run was
        made.
+   * - 2, the cell mac
+     - 1.10 (8 cores), 1.30 (2 cores)
+     - 1.03
+     - ``env -i HOME= PATH=/usr/bin:... bash .ci/run`` on a fresh clone of
+       08e2cee with /usr/bin first on PATH and an empty HOME, 66 s wall on 8
+       cores including both virtual environments (.venv-hdl21 on
+       /usr/bin/python3.11), and 78 s with the run held to 2 cores by
+       taskset. ``signoff run signoff/meridian.toml`` alone took 19.4 s wall,
+       51.1 s user and 11.0 s system. No bench of mac runs in CI yet. All
+       runs were made on 2026-12-22.
