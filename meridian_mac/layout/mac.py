@@ -21,6 +21,7 @@ FEEDS_PER_PLATE = 3
 PLATE_GAP = 2.0
 # Magic's capm.11 keeps unrelated metal 3 1.34 um from a plate, so a feed's via3 sits this far below it.
 PLATE_RISE = 2.4  # top of the capacitors' VSS strap to the bottom of a plate
+VIA_CLEAR = 0.55  # strap edge to the centre of a via3 beside it
 PLATE_CLEARANCE = 2.0  # plate to the spines
 FEED_SPACE = 1.2  # between the centres of two metal-3 verticals that cross the row
 TAB = 2.0  # metal-3 tab from a bottom plate down to its strap
@@ -28,7 +29,7 @@ COMP_GAP = 3.0  # between the row's band and the compensation block
 EDGE = 0.5  # outermost metal to the cell outline
 
 
-class Layout:
+class Wires:
     """Wires of the top level, drawn as metal-3 verticals, metal-4 horizontals and the vias between them."""
 
     def __init__(self, drawing):
@@ -50,9 +51,9 @@ def probe(block_function):
     return block_function(Drawing("probe"))
 
 
-def place(drawing, block_function, x, y, mirror_x=False):
-    """Draws a block with the lower left corner of its outline at (x, y), mirrored in x if asked."""
-    size = probe(block_function)
+def place(drawing, block_function, size, x, y, mirror_x=False):
+    """Draws a block, whose probe is size, with the lower left corner of its outline at (x, y), mirrored in x
+    if asked."""
     dx = snap(x + size.bbox[2] if mirror_x else x - size.bbox[0])
     dy = snap(y - size.bbox[1])
     return block_function(Placed(drawing, dx, dy, mirror_x=mirror_x)).moved(dx, dy, mirror_x=mirror_x)
@@ -63,11 +64,10 @@ def centre(box):
     return (x1 + x2) / 2, (y1 + y2) / 2
 
 
-def boxes(block, net, layer=None):
-    found = [box for box in block.pins[net] if layer is None or box[0] == layer]
-    if not found:
-        raise ValueError(f"block {block.name} has no {layer or ''} pin for {net}")
-    return found
+def boxes(block, net):
+    if not block.pins.get(net):
+        raise ValueError(f"block {block.name} has no pin for {net}")
+    return block.pins[net]
 
 
 # CHANNELS
@@ -78,7 +78,6 @@ def channel(wires, pairs, first_track, step):
     up to metal 4 and across to the track, the track runs down or up on metal 3 to the bus's height, and a
     metal-2 stub joins the track to the bus end.
     """
-    tracks = []
     for index, (pin, bus, bus_end) in enumerate(pairs):
         x = first_track + index * step
         pin_x, pin_y = centre(pin)
@@ -89,8 +88,6 @@ def channel(wires, pairs, first_track, step):
         wires.vertical("met3", x, pin_y, bus_y, TRACK)
         wires.via(x, bus_y, "met2", "met3")
         wires.horizontal("met2", bus_y, x, bus_end, bus[4] - bus[2])
-        tracks.append(x)
-    return tracks
 
 
 # SUPPLIES
@@ -108,31 +105,31 @@ def drop(wires, x, from_y, to_y, lower):
 
 def mac():
     drawing = Drawing("mac")
-    wires = Layout(drawing)
+    wires = Wires(drawing)
 
     # PLACEMENT
     # The row's band holds the switch boxes, the row and the reset side by side, with a routing channel
     # either side of the row. The compensation block sits under the row, mirrored so that its trim pins
     # face right, with the VCM capacitor to its left; the integration capacitors lie above the band.
-    row = place(drawing, gm_row_block, 0, 0)
+    row = place(drawing, gm_row_block, probe(gm_row_block), 0, 0)
     row_cx, row_cy = (row.bbox[0] + row.bbox[2]) / 2, (row.bbox[1] + row.bbox[3]) / 2
     left_nets = [f"S{side}{bit}" for bit in range(design.BITS) for side in "AB"] + ["VCM"]
     left_channel = 2 * CHANNEL_MARGIN + (len(left_nets) - 1) * TRACK_PITCH
     switch_size = probe(switch_boxes_block)
-    boxes_ = place(drawing, switch_boxes_block, row.bbox[0] - left_channel - switch_size.width,
+    switch = place(drawing, switch_boxes_block, switch_size, row.bbox[0] - left_channel - switch_size.width,
                    row_cy - switch_size.height / 2)
     right_nets = ["OUTP", "VCM", "OUTN"]
     right_channel = 2 * CHANNEL_MARGIN + (len(right_nets) - 1) * TRACK_PITCH
     reset_size = probe(reset_block)
-    reset = place(drawing, reset_block, row.bbox[2] + right_channel, row_cy - reset_size.height / 2)
+    reset = place(drawing, reset_block, reset_size, row.bbox[2] + right_channel, row_cy - reset_size.height / 2)
 
-    band_bottom = min(block.bbox[1] for block in (row, boxes_, reset))
-    band_top = max(block.bbox[3] for block in (row, boxes_, reset))
-    band_cx = (boxes_.bbox[0] + reset.bbox[2]) / 2
+    band_bottom = min(block.bbox[1] for block in (row, switch, reset))
+    band_top = max(block.bbox[3] for block in (row, switch, reset))
+    band_cx = (switch.bbox[0] + reset.bbox[2]) / 2
     vss_y = band_bottom - STRAP_GAP - STRAP / 2
     vdd_y = band_top + STRAP_GAP + STRAP / 2
     comp_size = probe(compensation_block)
-    comp = place(drawing, compensation_block, row_cx - comp_size.width / 2,
+    comp = place(drawing, compensation_block, comp_size, row_cx - comp_size.width / 2,
                  vss_y - STRAP / 2 - COMP_GAP - comp_size.height, mirror_x=True)
 
     # CAPACITORS
@@ -150,7 +147,7 @@ def mac():
         bottoms[net], tops[net] = mim_cap(drawing, x, y, plate.w, plate.l)
 
     # OUTLINE AND SPINES
-    inner_left = min(boxes_.bbox[0] - SPINE_GAP, plates["VCM"][0] - PLATE_CLEARANCE,
+    inner_left = min(switch.bbox[0] - SPINE_GAP, plates["VCM"][0] - PLATE_CLEARANCE,
                      plates["OUTP"][0] - PLATE_CLEARANCE)
     inner_right = max(reset.bbox[2] + SPINE_GAP, comp.bbox[2] + SPINE_GAP,
                       plates["OUTN"][0] + cint.w + PLATE_CLEARANCE)
@@ -182,7 +179,7 @@ def mac():
             wires.via(*centre(box), "met3", "met4")
 
     # switch and reset supply pads reach the straps above and below the band
-    for block in (boxes_, reset):
+    for block in (switch, reset):
         for box in boxes(block, "VDD"):
             x, y = centre(box)
             drop(wires, x, y, vdd_y, "met3")
@@ -190,8 +187,8 @@ def mac():
             x, y = centre(box)
             drop(wires, x, y, vss_y, "met3")
 
-    # ROW SUPPLIES
-    # The rings' metal-1 sides reach the straps at a few places clear of the feeds.
+    # FEED PLACES
+    # Three feeds rise from each output bus under its plate, clear of the compensation block's feeds.
     comp_feeds = [centre(box)[0] for net in ("OUTP", "OUTN") for box in boxes(comp, net)]
     feed_xs = {net: [] for net in ("OUTP", "OUTN")}
     for net in ("OUTP", "OUTN"):
@@ -202,6 +199,9 @@ def mac():
             while any(abs(wanted - other) < FEED_SPACE for other in comp_feeds):
                 wanted = snap(wanted + FEED_SPACE / 2)
             feed_xs[net].append(wanted)
+
+    # ROW SUPPLIES
+    # The rings' metal-1 sides reach the straps at a few places clear of the feeds.
     busy = [x for xs in feed_xs.values() for x in xs] + comp_feeds
     ring_xs = []
     x = row.bbox[0] + 3.0
@@ -221,17 +221,17 @@ def mac():
     pairs = []
     for bit in range(design.BITS):
         for side in "AB":
-            pairs.append((boxes(boxes_, f"S{side}{bit}")[0], boxes(row, f"{side}{bit}")[0], bus_left))
-    vcm_x = boxes_.bbox[2] + CHANNEL_MARGIN
+            pairs.append((boxes(switch, f"S{side}{bit}")[0], boxes(row, f"{side}{bit}")[0], bus_left))
+    vcm_x = switch.bbox[2] + CHANNEL_MARGIN
     channel(wires, pairs, vcm_x + TRACK_PITCH, TRACK_PITCH)
 
     # VCM: the switch boxes' pin on their left edge, across them on metal 4 to the first track, which
     # joins the row's bus and runs down to its capacitor.
-    vcm_pin_x, vcm_pin_y = centre(boxes(boxes_, "VCM")[0])
+    vcm_pin_x, vcm_pin_y = centre(boxes(switch, "VCM")[0])
     vcm_bus = boxes(row, "VCM")[0]
     vcm_bus_y = (vcm_bus[2] + vcm_bus[4]) / 2
     vcm_plate_x, _, vcm_plate = plates["VCM"]
-    vcm_feed_y = tops["VCM"][3] + PLATE_RISE - 0.55
+    vcm_feed_y = tops["VCM"][3] + PLATE_RISE - VIA_CLEAR
     if not vcm_plate_x + 1.0 < vcm_x < vcm_plate_x + vcm_plate.w - 1.0:
         raise ValueError("the VCM track does not come down over its capacitor")
     wires.via(vcm_pin_x, vcm_pin_y, "met3", "met4")
@@ -258,7 +258,7 @@ def mac():
             wires.via(x, bus_y, "met2", "met3")
 
     # ROW TO THE CAPACITORS
-    feed_y = cap_vss_y + STRAP / 2 + 0.55
+    feed_y = cap_vss_y + STRAP / 2 + VIA_CLEAR
     for net, xs in feed_xs.items():
         bus = boxes(row, net)[0]
         bus_y = (bus[2] + bus[4]) / 2
@@ -288,7 +288,7 @@ def mac():
         drawing.pin("met4", net, (x1 + x2) / 2 - 1.0, top_edge - 1.0, (x1 + x2) / 2 + 1.0, top_edge)
     drawing.pin("met4", "VCM", outer_left, vcm_pin_y - JOG / 2, outer_left + PORT, vcm_pin_y + JOG / 2)
     for net in ["INP", "INN"] + [f"B{bit}" for bit in range(design.BITS)]:
-        x, y = centre(boxes(boxes_, net)[0])
+        x, y = centre(boxes(switch, net)[0])
         wires.via(x, y, "met3", "met4")
         wires.horizontal("met4", y, outer_left, x, JOG)
         drawing.pin("met4", net, outer_left, y - JOG / 2, outer_left + PORT, y + JOG / 2)

@@ -35,10 +35,6 @@ SD_LENGTH = LICON + 2 * DIFF_LICON_ENCLOSURE  # source or drain region with one 
 TAP_WIDTH = LICON + 2 * TAP_LICON_ENCLOSURE
 MET1_LINE = VIA + 2 * MET_VIA_ENCLOSURE
 MET2_LINE = VIA + 2 * MET_VIA_ENCLOSURE
-MET3_LINE = 0.3
-MET4_LINE = 0.3
-MET3_SPACE = 0.3
-MET4_SPACE = 0.3
 
 # landing pads of a via stack, square, each big enough for its metal's minimum area
 PAD = {"li": LICON + 2 * LI_LICON_ENCLOSURE_END, "met1": VIA + 2 * MET_VIA_ENCLOSURE_END,
