@@ -182,13 +182,30 @@ def licon_on_diff(drawing, x, y):
     drawing.centred("li", x, y, LICON, LICON + 2 * LI_LICON_ENCLOSURE_END)
 
 
-def poly_contact(drawing, x, y):
-    """A poly contact: pad, licon, npc, li and an mcon up to metal 1."""
+def poly_contact(drawing, x, y, metal1=True):
+    """A poly contact: pad, licon, npc, li and, unless metal1 is False (gates joined on li), an mcon up to
+    metal 1."""
     drawing.centred("poly", x, y, LICON + 2 * POLY_LICON_ENCLOSURE, LICON + 2 * POLY_LICON_ENCLOSURE_END)
     drawing.centred("licon", x, y, LICON, LICON)
     drawing.centred("npc", x, y, LICON + 2 * NPC_LICON_ENCLOSURE, LICON + 2 * NPC_LICON_ENCLOSURE)
     drawing.centred("li", x, y, LICON, LICON + 2 * LI_LICON_ENCLOSURE_END)
-    via_stack(drawing, x, y, "li", "met1")
+    if metal1:
+        via_stack(drawing, x, y, "li", "met1")
+
+
+def contact_column(drawing, x, y1, y2, margin, pitch, mcon=False):
+    """Diffusion contacts along x from y1 + margin to y2 - margin, no closer than pitch, joined on li and,
+    with mcon, each taken up to metal 1. Returns the contact centres."""
+    centres = pitch_positions(y1 + margin, y2 - margin, pitch, LICON)
+    if not centres:
+        raise ValueError(f"no room for a diffusion contact between y = {y1} and {y2} um")
+    for y in centres:
+        drawing.centred("licon", x, y, LICON, LICON)
+        if mcon:
+            drawing.centred("mcon", x, y, MCON, MCON)
+    reach = LICON / 2 + LI_LICON_ENCLOSURE_END
+    drawing.rect("li", x - LICON / 2, centres[0] - reach, x + LICON / 2, centres[-1] + reach)
+    return centres
 
 
 # cut between a metal and the next one up, and its size

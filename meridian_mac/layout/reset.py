@@ -3,9 +3,9 @@ from math import ceil
 
 from .. import design
 from .primitives import (
-    IMPLANT_ENCLOSURE, LI_LICON_ENCLOSURE_END, LICON, LICON_PITCH, LVTN_GATE_ENCLOSURE, MCON,
+    IMPLANT_ENCLOSURE, LICON, LICON_PITCH, LVTN_GATE_ENCLOSURE, MCON,
     MET1_MCON_ENCLOSURE_END, MET_VIA_ENCLOSURE_END, NPC_LICON_ENCLOSURE, NWELL_ENCLOSURE, POLY_ENDCAP,
-    POLY_LICON_ENCLOSURE, POLY_LICON_ENCLOSURE_END, SD_LENGTH, TAP_WIDTH, VIA, VIA2, Block, mos_strip,
+    POLY_LICON_ENCLOSURE, POLY_LICON_ENCLOSURE_END, SD_LENGTH, TAP_WIDTH, VIA, VIA2, Block, contact_column, mos_strip,
     pitch_positions, snap, standalone, tap_ring,
 )
 
@@ -142,18 +142,8 @@ def bus_net(bus):
 
 
 # CONTACT COLUMNS
-def contact_column(drawing, x, y0, y1, mcon=True):
-    """Diffusion contacts along x between y0 and y1, joined by local interconnect; returns the contact centres."""
-    centres = pitch_positions(y0 + CONTACT_MARGIN, y1 - CONTACT_MARGIN, LICON_PITCH, LICON)
-    if not centres:
-        raise ValueError(f"reset: no room for a contact between y = {y0} and {y1}")
-    for y in centres:
-        drawing.centred("licon", x, y, LICON, LICON)
-        if mcon:
-            drawing.centred("mcon", x, y, MCON, MCON)
-    reach = LICON / 2 + LI_LICON_ENCLOSURE_END
-    drawing.rect("li", x - LICON / 2, centres[0] - reach, x + LICON / 2, centres[-1] + reach)
-    return centres
+def sd_column(drawing, x, y0, y1, mcon=True):
+    return contact_column(drawing, x, y0, y1, CONTACT_MARGIN, LICON_PITCH, mcon)
 
 
 def via_column(drawing, x, y0, y1):
@@ -246,8 +236,8 @@ def reset_block(drawing):
     # SOURCES AND DRAINS
     column_half = COLUMN_WIDTH / 2
     for x, net in switch_columns:
-        contact_column(draw, x, y["n_diff"], y["n_top"])
-        contact_column(draw, x, y["p_diff"], y["p_top"])
+        sd_column(draw, x, y["n_diff"], y["n_top"])
+        sd_column(draw, x, y["p_diff"], y["p_top"])
         draw.rect("met1", x - column_half, y["n_diff"], x + column_half, y["p_top"])
         for bus in BUSES:
             if bus_net(bus) == net:
@@ -256,15 +246,15 @@ def reset_block(drawing):
     # INVERTER
     # RST comes down the axis onto the NMOS gate bar, so that both halves switch together
     contact_half = MCON / 2 + MET1_MCON_ENCLOSURE_END
-    n_contacts = contact_column(draw, 0.0, inv_n_bottom, y["n_top"], mcon=False)
-    p_contacts = contact_column(draw, 0.0, y["p_diff"], inv_p_top, mcon=False)
+    n_contacts = sd_column(draw, 0.0, inv_n_bottom, y["n_top"], mcon=False)
+    p_contacts = sd_column(draw, 0.0, y["p_diff"], inv_p_top, mcon=False)
     draw.rect("li", -li_half, TAP_WIDTH / 2, li_half, n_contacts[0])
     draw.rect("li", -li_half, p_contacts[-1], li_half, y["top"] - TAP_WIDTH / 2)
     # RSTB is drawn mirror-symmetric about the middle of the block, as are the necks of the buses over it
     mirror = y["n_top"] + y["p_diff"]
     for x in (rstb_left, rstb_right):
-        low = contact_column(draw, x, inv_n_bottom, y["n_top"])
-        high = contact_column(draw, x, y["p_diff"], inv_p_top)
+        low = sd_column(draw, x, inv_n_bottom, y["n_top"])
+        high = sd_column(draw, x, y["p_diff"], inv_p_top)
         rstb_top = max(high[-1], mirror - low[0]) + contact_half
         draw.rect("met1", x - column_half, mirror - rstb_top, x + column_half, rstb_top)
     for bridge in (high[-1], mirror - high[-1]):

@@ -3,9 +3,9 @@ from dataclasses import dataclass
 from .. import design
 from .primitives import (
     DIFF_LICON_ENCLOSURE, IMPLANT_ENCLOSURE, LI_LICON_ENCLOSURE_END, LICON, LVTN_GATE_ENCLOSURE, MCON,
-    MCON_PITCH, MET1_LINE, MET1_MCON_ENCLOSURE_END, MET_VIA_ENCLOSURE_END, NPC_LICON_ENCLOSURE, PAD,
+    MCON_PITCH, MET1_LINE, MET1_MCON_ENCLOSURE_END, MET_VIA_ENCLOSURE_END, PAD,
     POLY_ENDCAP, POLY_LICON_ENCLOSURE, POLY_LICON_ENCLOSURE_END, SD_LENGTH, TAP_WIDTH, VIA, Block,
-    Placed, pitch_positions, poly_contact, snap, standalone, tap_ring, via_stack,
+    Placed, contact_column, pitch_positions, poly_contact, snap, standalone, tap_ring, via_stack,
 )
 
 # FLOORPLAN (um)
@@ -131,19 +131,7 @@ def bus_positions(plan, count):
 # SLICE
 def sd_contact(view, x, y1, y2):
     """Contacts along a source or drain region from y1 to y2, under one li strip."""
-    positions = pitch_positions(y1 + DIFF_LICON_ENCLOSURE, y2 - DIFF_LICON_ENCLOSURE, LICON + LICON_SPACE, LICON)
-    for y in positions:
-        view.centred("licon", x, y, LICON, LICON)
-    view.rect("li", x - LICON / 2, positions[0] - LICON / 2 - LI_LICON_ENCLOSURE_END,
-              x + LICON / 2, positions[-1] + LICON / 2 + LI_LICON_ENCLOSURE_END)
-
-
-def gate_contact(view, x, y):
-    """A poly contact that stops at li, for gates joined in li."""
-    view.centred("poly", x, y, LICON + 2 * POLY_LICON_ENCLOSURE, LICON + 2 * POLY_LICON_ENCLOSURE_END)
-    view.centred("licon", x, y, LICON, LICON)
-    view.centred("npc", x, y, LICON + 2 * NPC_LICON_ENCLOSURE, LICON + 2 * NPC_LICON_ENCLOSURE)
-    view.centred("li", x, y, LICON, LICON + 2 * LI_LICON_ENCLOSURE_END)
+    contact_column(view, x, y1, y2, DIFF_LICON_ENCLOSURE, LICON + LICON_SPACE)
 
 
 def gate_poly(view, x, length, y1, y2):
@@ -181,12 +169,12 @@ def switch_slice_drawing(view, x0, plan, bus_y):
             gate_poly(view, x, n_length, n_bottom, n_bar_top)
         else:
             gate_poly(view, x, n_length, n_bottom, plan.n_contact)
-            gate_contact(view, x, plan.n_contact)
+            poly_contact(view, x, plan.n_contact, metal1=False)
         if p_net == "EN":
             gate_poly(view, x, p_length, p_bar_bottom, p_upper)
         else:
             gate_poly(view, x, p_length, plan.p_contact, p_upper)
-            gate_contact(view, x, plan.p_contact)
+            poly_contact(view, x, plan.p_contact, metal1=False)
 
     # EN BARS
     # Each strip's EN gates are joined by a poly bar, which the ENB li track crosses without a contact.

@@ -166,7 +166,7 @@ def draw_trim_cell(view, plan, y0, slots, landings):
 
 
 def draw_inverter(view, plan, y0, slots, landings):
-    """trim_inv across the column: its NMOS at the VSS end of the NMOS strips, its PMOS at the VDD end."""
+    """The local inverter across the column: its NMOS at the VSS end of the NMOS strips, its PMOS at the VDD end."""
     n, p = design.LOCAL_INV_NMOS, design.LOCAL_INV_PMOS
     top = y0 + max(n.w, p.w)
     contact_y = snap(top + GATE_CONTACT_OFFSET)
