@@ -38,15 +38,19 @@ def sized(device):
     return kit_subckt(device.model, pins)(Size(w=device.w, l=device.l))
 
 
+def ports(module, names):
+    for name in names:
+        module.add(h.Inout(name=name))
+    return module
+
+
 # UNIT TRANSCONDUCTOR
 UNIT_PORTS = ("A", "B", "OUTP", "OUTN", "VDD", "VSS")
 
 
 @cache
 def gm_unit():
-    unit = h.Module(name="gm_unit")
-    for name in UNIT_PORTS:
-        unit.add(h.Inout(name=name))
+    unit = ports(h.Module(name="gm_unit"), UNIT_PORTS)
 
     nmos = sized(design.UNIT_NMOS)
     pmos = sized(design.UNIT_PMOS)
@@ -68,9 +72,7 @@ ROW_PORTS = (
 @cache
 def gm_row():
     unit = gm_unit()
-    row = h.Module(name="gm_row")
-    for name in ROW_PORTS:
-        row.add(h.Inout(name=name))
+    row = ports(h.Module(name="gm_row"), ROW_PORTS)
 
     # Each instance is named by its slot index, so it is netlisted as x0 to x20.
     # Dummies hold their inputs on VSS and their outputs on VDD. Replica units

@@ -4,13 +4,7 @@ import hdl21 as h
 
 from meridian_mac import design
 
-from .gm import gm_row, sized
-
-
-def ports(module, names):
-    for name in names:
-        module.add(h.Inout(name=name))
-    return module
+from .gm import gm_row, ports, sized
 
 
 # SMALL CELLS
@@ -20,6 +14,11 @@ def inverter(name, nmos, pmos):
     cell.add(sized(nmos)(d=cell.Y, g=cell.A, s=cell.VSS, b=cell.VSS), name="n")
     cell.add(sized(pmos)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD), name="p")
     return cell
+
+
+def local_inverter():
+    """The inverter that makes the complement of a switch's enable, in the switch slices and the trim."""
+    return inverter("local_inv", design.LOCAL_INV_NMOS, design.LOCAL_INV_PMOS)
 
 
 @cache
@@ -38,7 +37,7 @@ def switch_slice():
     """One unit of a bit's switch box: SA follows INA and SB follows INB while EN is high, both sit on VCM otherwise."""
     cell = ports(h.Module(name="switch_slice"), SLICE_PORTS)
     cell.add(h.Signal(name="ENB"))
-    local = inverter("local_inv", design.LOCAL_INV_NMOS, design.LOCAL_INV_PMOS)
+    local = local_inverter()
     gate = tgate()
     supply = dict(VDD=cell.VDD, VSS=cell.VSS)
     cell.add(local(A=cell.EN, Y=cell.ENB, **supply), name="inv")
@@ -107,7 +106,7 @@ def compensation():
     for bit in range(design.TRIM_BITS):
         cell.add(h.Signal(name=f"TRIMB{bit}"))
     trim = trim_cell()
-    trim_inv = inverter("trim_inv", design.LOCAL_INV_NMOS, design.LOCAL_INV_PMOS)
+    trim_inv = local_inverter()
     for bit in range(design.TRIM_BITS):
         cell.add(trim_inv(A=net(f"TRIM{bit}"), Y=net(f"TRIMB{bit}"), **supply), name=f"inv{bit}")
     on = dict(EN=cell.VDD, ENB=cell.VSS)
