@@ -3,6 +3,11 @@ mac_windows: G_dm, G_cm and gain of mac for every trim code, differential output
 * Every figure is taken at code 13 (B0, B2 and B3 high, B1 low) with RST low.
 * vdiff holds OUTP - OUTN at zero and leaves the common mode free, so the
 * outputs sit where the array, gm2 and gm3 put them.
+*
+* gm13_us here is the current into one output per volt of differential input
+* (small-signal), half of the gm13_us that mac_gain prints (13 unit gm), so
+* gain_k is 2 gm13 / G_dm. mac_gain is the bench of the gain row; this one
+* stays for the study with VCM forced off the array's trip point.
 
 .param vcm_offset = 0
 

@@ -7,13 +7,16 @@ the design review of the architecture. The second holds four cases of a later
 review of the plan, SR-1 to SR-4. The third holds the cases that our own
 measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to the first part of step 2 of the plan's order of work: the
-whole cell mac (the row with its replica units, the switch boxes, the gm2/gm3
-compensation with its trim, the reset and the capacitors) through DRC, LVS and
-extraction in sign-off, with the schematic study of its trim windows and
-output common mode. Step 1 built the skeleton, the primitives, gm_unit and
-gm_row, the unit_op and gm_weights benches and the guard-ring fault. An open
-finding names the step of that order that will cover it.
+The status refers to the second part of step 2 of the plan's order of work:
+the bench mac_gain on the extracted cell mac, the trim choice, the rows gain
+and current at every corner, the stretch row gain_mismatch and the fault
+gm3_equals_gm2. The first part of step 2 drew mac (the row with its replica
+units, the switch boxes, the gm2/gm3 compensation with its trim, the reset
+and the capacitors) and took it through DRC, LVS and extraction, with the
+schematic study of its trim windows and output common mode. Step 1 built the
+skeleton, the primitives, gm_unit and gm_row, the unit_op and gm_weights
+benches and the guard-ring fault. An open finding names the step of that
+order that will cover it.
 
 Plan review findings
 --------------------
@@ -53,7 +56,13 @@ Plan review findings
        -40 °C and 85 °C.
      - mac_gain, which prints G_dm at both temperature ends for the chosen
        code, and the crossing runs
-     - Open, step 2 (mac_gain) and step 7 (crossings)
+     - Covered at the four corners on the extracted mac in step 2. mac_gain
+       measures every code at -40 °C, the corner's temperature and 85 °C,
+       and meridian_mac.trim keeps a code only if G_dm is at least 10 % of
+       gm2 at all three. At ff, code 1 (31.98 dB at 85 °C) has 0.068 of gm2
+       at -40 °C and is refused, and code 2 is kept with G_dm of 7.93 uS at
+       -40 °C and 20.52 uS at 85 °C (report "Trim choice and gain of mac",
+       R1). The crossings other than ss at -40 °C stay open for step 7.
    * - DR-3
      - No trim value at power-up
      - Word 15 has no reset. A random trim word latches the pair for 3 of the
@@ -91,7 +100,13 @@ Plan review findings
        gm2 = (G_cm - G_dm) / 2. The gain in dB is taken only where G_dm > 0.
      - mac_gain and unit tests of the code selection (both orders, negative
        G, garbled output)
-     - Open, step 2
+     - Covered in step 2. mac_gain writes G_dm and G_cm of every code at
+       each temperature, meridian_mac.trim takes gm2 = (G_cm - G_dm) / 2
+       there and gives a gain in dB only where G_dm > 0, so no logarithm is
+       taken in ngspice. tests/test_trim.py holds margins 0.1 % inside and
+       outside 10 % at each temperature, unequal gains in both orders, a
+       negative G_dm at either end, a table with no stable code (which fails
+       with a message and prints no figure) and missing and garbled lines.
    * - DR-6
      - The precharge value reaches RDATA, and the read does not fit a 50 %
        clock
@@ -230,8 +245,11 @@ Plan review findings
        Every process has a code that is stable at both temperature ends with
        at least 26 dB at its corner temperature: k = 3 at tt (38.52 dB), k = 5
        at ss (35.62 dB at 85 °C) and k = 2 at ff (30.13 dB at 85 °C, 39.29 dB
-       at -40 °C), in the report "MAC cell", section Trim windows. mac_gain
-       repeats it on the extracted mac in the next part of step 2.
+       at -40 °C), in the report "MAC cell", section Trim windows. On the
+       extracted mac, mac_gain finds the same codes stable (3 to 7 at tt, 5
+       to 7 at ss, 2 to 7 at ff) and keeps 3, 5 and 2 with 38.52, 35.64,
+       39.25 and 30.12 dB at tt, ss, ff_cold and ff_hot (report "Trim choice
+       and gain of mac", R1). The rows gain and current are met in sign-off.
    * - DR-16
      - The CI estimate leaves out the fault runs
      - The open-bitline and aliased-write entries repeat rf_pattern at four
@@ -267,8 +285,15 @@ Plan review findings
        loses it even at nominal VCM (25.61 dB) because its cross-coupled half
        counts as gm2 at the ports. In 40 samples of the whole cell one die at
        tt fails the rule at -40 °C with k = 3; a search on that die takes
-       k = 4 (35.66 dB). mac_gain with free common mode and its mismatch runs
-       are the next part of step 2.
+       k = 4 (35.66 dB). On the extracted mac, mac_gain forces only the
+       differential output and searches the code of each mismatch sample.
+       Every one of 40 samples has a stable code and at least 26 dB: lowest
+       35.14 dB at tt (the stretch row gain_mismatch, in CI), 28.39 dB at
+       ff_hot and 38.22 dB at ss and -40 °C (report "Trim choice and gain of
+       mac", section Mismatch). With one code per corner instead, three tt
+       dies fall to 0.097 to 0.099 of gm2 under code 3, so the calibration
+       must search each tile; that stays open under calibration:* in
+       signoff/pending.
    * - DR-18
      - rf_pattern misses half of the writes that also reach another word
      - Of the 240 ordered pairs, the 41-cycle schedule misses 116.
@@ -448,6 +473,37 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
        shape.
      - degrades margin
      - Open, for the tile and its area row in step 4
+   * - BF-5
+     - Each output carries 5.4 pF, not 4 pF
+     - The plan counts only the MIM plate on each output. mac_gain measures
+       5.41 pF per output at tt (4.96 pF at ff, 5.90 pF at ss with high C)
+       on the extracted cell (report "Trim choice and gain of mac", R1). The
+       plate gives 4.02 pF, and most of the rest is the gates of the 24 trim
+       cells on each output (12 of gm2 and 12 of gm3, 7.48 um2 each, at most
+       1.49 pF).
+     - None needed for the gain, which does not depend on C. The charge per
+       LSB in volts, the window peak (0.22 V at tt in the plan) and the
+       offset in volts shrink by about 4 / 5.4, and the leak time constant
+       C / G_dm grows by the same ratio (242 ns at ff_hot). mac_inl and
+       mac_window measure these on the real node.
+     - minor
+     - Open, step 2 (mac_inl and mac_window)
+   * - BF-6
+     - Wire resistance lowers the MAC's current, and an RC extraction is too
+       slow for CI
+     - Sign-off extracts mac with capacitance only. With wire resistance as
+       well (13,308 resistors), mac_gain gives 1.5 to 3.6 % less supply
+       current and 1.0 to 2.2 % less gm13 at the four corners, and the least
+       G_dm / gm2 at ff falls from 0.152 to 0.145. Every corner keeps its
+       code and meets the gain and current rows (30.05 dB at ff_hot). One
+       mac_gain run takes about 7 CPU minutes on that netlist, against about
+       12 s (report "Trim choice and gain of mac", section Wire resistance,
+       R9).
+     - The C-only extraction stays in sign-off for mac_gain. The drop on the
+       supply nets is to be traced in the layout, and mac_inl, whose switch
+       settling depends on wire resistance, needs its own decision.
+     - degrades margin
+     - Open, step 2 (mac_inl) and step 4 (tile)
 
 CI time
 -------
