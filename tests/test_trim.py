@@ -43,32 +43,17 @@ def test_lowest_stable_code_has_the_highest_gain(tmp_path):
     assert chosen(tmp_path, RISING).code == 4
 
 
-# THE 10 % MARGIN, AT EACH TEMPERATURE
+# THE 10 % MARGIN AT EACH TEMPERATURE, AND A NEGATIVE G_DM
 # Code 3 has more gain than code 4 (G_dm / gm2 of 0.15 or less against 0.2 at the corner) and is chosen
 # only if it is stable.
 @pytest.mark.parametrize("where", range(3), ids=TEMPERATURES)
-def test_just_inside_the_margin_is_stable(tmp_path, where):
+@pytest.mark.parametrize("margin, code", [(STABLE_MARGIN * 1.001, 3), (STABLE_MARGIN * 0.999, 4), (-0.2, 4)],
+                         ids=["just_inside", "just_outside", "negative"])
+def test_margin_decides_stability(tmp_path, where, margin, code):
     margins = [list(m) for m in RISING]
     margins[3] = [0.15, 0.15, 0.15]
-    margins[3][where] = STABLE_MARGIN * 1.001
-    assert chosen(tmp_path, margins).code == 3
-
-
-@pytest.mark.parametrize("where", range(3), ids=TEMPERATURES)
-def test_just_outside_the_margin_is_not(tmp_path, where):
-    margins = [list(m) for m in RISING]
-    margins[3] = [0.15, 0.15, 0.15]
-    margins[3][where] = STABLE_MARGIN * 0.999
-    assert chosen(tmp_path, margins).code == 4
-
-
-# NEGATIVE G_DM AT EITHER END
-@pytest.mark.parametrize("where", [0, 2], ids=["cold", "hot"])
-def test_negative_g_dm_at_one_end_is_not_stable(tmp_path, where):
-    margins = [list(m) for m in RISING]
-    margins[3] = [0.15, 0.15, 0.15]
-    margins[3][where] = -0.2
-    assert chosen(tmp_path, margins).code == 4
+    margins[3][where] = margin
+    assert chosen(tmp_path, margins).code == code
 
 
 # UNEQUAL GAINS IN BOTH ORDERS
