@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from meridian_mac.design import TRIM_BITS
 from meridian_mac.measure import MeasureError, read_file
@@ -164,6 +165,7 @@ def main(argv=None):
     output = parser.add_mutually_exclusive_group()
     output.add_argument("--rst", action="store_true", help="print every code as an RST table instead of the figures")
     output.add_argument("--code", type=int, choices=CODES, help="print this code's figures, stable or not, instead of choosing")
+    output.add_argument("--ngspice", metavar="SCRIPT", help="write the chosen code as an ngspice script that sets trim_code")
     args = parser.parse_args(argv)
     try:
         codes = read_table(args.table)
@@ -173,6 +175,9 @@ def main(argv=None):
         return 1
     if args.rst:
         print(rst_table(codes, code), end="")
+        return 0
+    if args.ngspice:
+        Path(args.ngspice).write_text(f"*ng_script\nset trim_code = {code.code}\n")
         return 0
     for name, value in figures(code):
         print(f"{name} = {value:.10g}")

@@ -173,3 +173,15 @@ def test_one_code_needs_no_stable_code(tmp_path, capsys):
 def test_code_out_of_range_is_refused(capsys):
     with pytest.raises(SystemExit):
         main([str(CASES / "trim" / "tt_gain_table.txt"), "--code", "8"])
+
+
+def test_chosen_code_as_an_ngspice_script(tmp_path):
+    script = tmp_path / "trim_code.ngs"
+    assert main([str(CASES / "trim" / "tt_gain_table.txt"), "--ngspice", str(script)]) == 0
+    assert script.read_text() == "*ng_script\nset trim_code = 3\n"
+
+
+def test_no_script_without_a_stable_code(tmp_path):
+    script = tmp_path / "trim_code.ngs"
+    assert main([str(write(tmp_path, figures([(-0.1, 0.5, 0.5)] * 8))), "--ngspice", str(script)]) == 1
+    assert not script.exists()
