@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from meridian_mac.design import BITS, code_value
+from meridian_mac.stimulus import INL_SUB_INTERVALS, SUB_INTERVAL_NS, inl_schedule
 
 LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -79,19 +80,74 @@ def row_linearity(path):
     return endpoint_linearity({code_value(code): found[name] for code, name in enumerate(code_names())})
 
 
+# INTEGRATED CHARGE
+def boundary_names(schedule):
+    return [f"v_b{boundary}" for boundary in range(schedule.boundaries)]
+
+
+def read_boundaries(path, schedule):
+    """trim_code and the differential output at every boundary of the schedule, as mac_inl writes them."""
+    names = ["trim_code"] + boundary_names(schedule)
+    found = read_file(path, names, every_line=True)
+    return int(found["trim_code"]), [found[name] for name in names[1:]]
+
+
+def dynamic_errors(volts, static, steps, leak, lsb):
+    """Error of each step of the alternating case in LSB, against its code's settled static step.
+
+    The static step of a code runs from volts[start] to volts[end]. With the leak factor
+    exp(-6.25 ns / tau), a step of that code from any other level v is predicted to end at
+    end + (v - start) * leak.
+    """
+    if not 0 < leak <= 1:
+        raise MeasureError(f"leak factor {leak} is not in (0, 1]")
+    errors = []
+    for value, start, end in steps:
+        static_start, static_end = (volts[boundary] for boundary in static[value])
+        predicted = static_end + (volts[start] - static_start) * leak
+        errors.append((volts[end] - predicted) / lsb)
+    return errors
+
+
+def inl_figures(volts, schedule, g_dm_us, c_dm_pf):
+    charges = {value: volts[end] for value, _, end in schedule.reads["inl"]}
+    lsb, inl, dnl = endpoint_linearity(charges)
+    if not (g_dm_us > 0 and c_dm_pf > 0):
+        raise MeasureError(f"G_dm {g_dm_us} uS and C {c_dm_pf} pF must be positive for the leak")
+    leak = math.exp(-SUB_INTERVAL_NS * 1e-9 * g_dm_us * 1e-6 / (c_dm_pf * 1e-12))
+    errors = dynamic_errors(volts, schedule.reads["static"], schedule.reads["dynamic"], leak, lsb / INL_SUB_INTERVALS)
+    return {"lsb_mv": lsb * 1e3, "inl_lsb": inl, "dnl_lsb": dnl, "dyn_err_lsb": max(abs(error) for error in errors)}
+
+
+def mac_inl(folder):
+    from meridian_mac.trim import choose, read_table  # trim imports this module
+
+    schedule = inl_schedule()
+    code, volts = read_boundaries(Path(folder) / "inl_table.txt", schedule)
+    chosen = choose(read_table(Path(folder) / "gain_table.txt"))
+    if chosen.code != code:
+        raise MeasureError(f"the deck ran trim code {code}, but its trim table gives {chosen.code}")
+    return {"trim_code": code, **inl_figures(volts, schedule, chosen.corner.g_dm, chosen.c_dm)}
+
+
 # POST STEP
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.measure")
-    parser.add_argument("codes", help="the code currents that gm_weights writes")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    benches.add_parser("gm_weights", help="INL and DNL of the row").add_argument("codes", help="the code currents that gm_weights writes")
+    benches.add_parser("mac_inl", help="INL, DNL and dynamic error of mac").add_argument("folder", help="the run's folder")
     args = parser.parse_args(argv)
     try:
-        lsb, inl, dnl = row_linearity(args.codes)
+        if args.bench == "gm_weights":
+            lsb, inl, dnl = row_linearity(args.codes)
+            figures = {"lsb_ua": lsb, "inl_lsb": inl, "dnl_lsb": dnl}
+        else:
+            figures = mac_inl(args.folder)
     except MeasureError as error:
-        print(f"error: {args.codes}: {error}", file=sys.stderr)
+        print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"lsb_ua = {lsb:.10g}")
-    print(f"inl_lsb = {inl:.10g}")
-    print(f"dnl_lsb = {dnl:.10g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
     return 0
 
 

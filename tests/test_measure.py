@@ -148,14 +148,14 @@ def test_bad_code_file_fails(case, message):
 
 
 def test_post_step_prints_figures(capsys):
-    assert main([str(CASES / "msb_dropped.txt")]) == 0
+    assert main(["gm_weights", str(CASES / "msb_dropped.txt")]) == 0
     printed = capsys.readouterr().out
     assert read_values(printed, ["inl_lsb", "dnl_lsb"], every_line=False) == pytest.approx({"inl_lsb": 0.5, "dnl_lsb": 1.0})
 
 
 @pytest.mark.parametrize("case", ["missing_code.txt", "garbled_line.txt", "absent.txt"])
 def test_post_step_fails(case, capsys):
-    assert main([str(CASES / case)]) == 1
+    assert main(["gm_weights", str(CASES / case)]) == 1
     streams = capsys.readouterr()
     assert streams.out == ""
     assert streams.err.startswith("error: ")
