@@ -155,7 +155,7 @@ def test_pins_on_their_sides(cell_name, sides):
         assert len(boxes) >= (2 if net in ("VDD", "VSS") else 1)
         for layer, a, b, c, d in boxes:
             assert layer == "met3"
-            assert c - a >= 0.5 and d - b >= 0.5
+            assert c - a >= 0.5 - 1e-9 and d - b >= 0.5 - 1e-9  # edges on the 5 nm grid, sums in floats
             if net in ("VDD", "VSS"):
                 assert max(c - a, d - b) >= 1.0
             edge = {"left": a == x1, "right": c == x2, "bottom": b == y1, "top": d == y2}
@@ -256,12 +256,29 @@ def test_row_plan_refused(rows, message):
         switches.check_box_rows(rows)
 
 
+SHIELD = switches.SHIELD
+
+
 def test_pins_on_neighbouring_buses_refused():
-    rows = rows_with(0, buses=("SA3", "SB3", "INP", "VCM", "B3", "INN"))
+    rows = rows_with(0, buses=("B3", "VCM", "INP", "SA3", "SB3", "INN", SHIELD, SHIELD))
     with pytest.raises(ValueError, match="neighbouring buses"):
         switches.check_box_rows(rows)
     # one bus apart is the closest allowed
-    switches.check_box_rows(rows_with(0, buses=("SA3", "INP", "SB3", "VCM", "B3", "INN")))
+    switches.check_box_rows(rows_with(0, buses=("B3", "VCM", "SA3", "INP", "INN", "SB3", SHIELD, SHIELD)))
+
+
+@pytest.mark.parametrize("buses, message", [
+    (("SA3", "INP", "B3", "VCM", SHIELD, "INN", "SB3"), "beside it"),
+    (("SA3", "INP", "VCM", "B3", SHIELD, "SB3", "INN"), "do not mirror"),
+    (("SA3", "INN", "VCM", "B3", SHIELD, "INP", "SB3"), None),
+])
+def test_bus_symmetry(buses, message):
+    rows = rows_with(0, buses=buses)
+    if message is None:
+        switches.check_box_rows(rows)
+    else:
+        with pytest.raises(ValueError, match=message):
+            switches.check_box_rows(rows)
 
 
 def test_pin_on_a_row_without_its_bus_refused():

@@ -17,7 +17,7 @@ LICON_SPACE = 0.17
 LICON_TO_TAP = 0.19
 LI_SPACE = 0.17
 MET1_SPACE = 0.14
-WELL_GAP = 0.34  # outer edge of the p+ ring to the n-well
+WELL_GAP = 0.94  # outer edge of the p+ ring to the n-well; room for eleven buses above it
 WELL_MARGIN = 0.2
 BUS_PITCH = 0.45
 BUS_WIDTH = 0.28  # wide enough for a via2 at a pin
@@ -239,9 +239,12 @@ def switch_row(view, plan, slices, buses, bus_left, bus_right):
     """A row of slices inside one p+ ring and one n+ ring, with its met2 buses.
 
     slices gives, per slice, the bus net of each port that meets a bus; buses lists the bus nets from the
-    NMOS side. bus_left and bus_right give the ends of each bus. Returns the y of each bus.
+    NMOS side, SHIELD for a VCM shield. bus_left and bus_right give the ends of each bus. Returns the y of
+    each bus and of each shield.
     """
-    bus_y = dict(zip(buses, bus_positions(plan, len(buses))))
+    positions = bus_positions(plan, len(buses))
+    bus_y = {net: y for net, y in zip(buses, positions) if net != SHIELD}
+    shield_ys = [y for net, y in zip(buses, positions) if net == SHIELD]
     for index, ports in enumerate(slices):
         switch_slice_drawing(view, index * SLICE_PITCH, plan, {port: bus_y[net] for port, net in ports.items()})
 
@@ -260,9 +263,9 @@ def switch_row(view, plan, slices, buses, bus_left, bus_right):
     view.rect("nwell", outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
 
     # BUSES
-    for net, y in bus_y.items():
+    for net, y in [*bus_y.items(), *((SHIELD, y) for y in shield_ys)]:
         view.rect("met2", bus_left[net], y - BUS_WIDTH / 2, bus_right[net], y + BUS_WIDTH / 2)
-    return bus_y
+    return bus_y, shield_ys
 
 
 def rail_metal(view, x1, x2, y):
@@ -320,7 +323,7 @@ def switch_slice_block(drawing):
 
     ends = {net: left for net in SLICE_BUSES}
     ends_right = {net: right for net in SLICE_BUSES}
-    bus_y = switch_row(view, plan, [SLICE_PORT_MAP], list(SLICE_BUSES), ends, ends_right)
+    bus_y, _ = switch_row(view, plan, [SLICE_PORT_MAP], list(SLICE_BUSES), ends, ends_right)
     rail_metal(view, ring_left, ring_right, TAP_WIDTH / 2)
     rail_metal(view, ring_left, ring_right, plan.top - TAP_WIDTH / 2)
 
@@ -344,13 +347,16 @@ class SwitchRow:
 
 # Bit 3 fills the bottom row and most of the middle one, so only SA3 and SB3 need risers on the right.
 # The small bits sit at the right end of their rows, where their output buses start, so that those buses
-# are short. Buses mirror about VCM (SA with SB, INP with INN) as the columns of a slice do, so that both
-# sides of a differential pair see the same neighbours. Pins on one side of a row sit on every other bus,
-# so that their metal-3 boxes keep their spacing.
+# are short. Buses mirror about the middle (SA with SB, INP with INN) as the columns of a slice do, so that
+# both sides of a differential pair see the same neighbours. A B line next to one switch node alone kicks
+# that node at every edge, which the extracted mac showed as up to 0.67 LSB of DNL, so each B line has
+# only VCM and VCM shields beside it. Pins on one side of a row sit on every other bus, so that their
+# metal-3 boxes keep their spacing.
+SHIELD = "shield"
 BOX_ROWS = (
-    SwitchRow((3, 3, 3, 3, 3), ("SA3", "INP", "VCM", "B3", "INN", "SB3"), False),
-    SwitchRow((3, 3, 3, 1, 1), ("B1", "SA1", "INP", "SA3", "VCM", "SB3", "INN", "SB1", "B3"), True),
-    SwitchRow((2, 2, 2, 2, 0), ("B2", "SA2", "INP", "SA0", "VCM", "SB0", "INN", "SB2", "B0"), False),
+    SwitchRow((3, 3, 3, 3, 3), ("SA3", "INP", "VCM", "B3", SHIELD, "INN", "SB3"), False),
+    SwitchRow((3, 3, 3, 1, 1), ("B1", SHIELD, "SA1", "INP", "SA3", "VCM", "SB3", "INN", "SB1", SHIELD, "B3"), True),
+    SwitchRow((2, 2, 2, 2, 0), ("B2", SHIELD, "SA2", "INP", "SA0", "VCM", "SB0", "INN", "SB2", SHIELD, "B0"), False),
 )
 LEFT_PINS = {"B3": 0, "B1": 1, "INP": 1, "VCM": 1, "INN": 1, "B2": 2, "B0": 2}  # net: row of its pin
 RIGHT_PINS = {"SA3": 0, "SB3": 0, "SA1": 1, "SB1": 1, "SA2": 2, "SB2": 2, "SA0": 2, "SB0": 2}
@@ -362,6 +368,20 @@ BOX_PORTS = INPUT_NETS + OUTPUT_NETS + ("VDD", "VSS")
 def slice_ports(bit):
     ina, inb = ("INN", "INP") if design.BIT_SIGN[bit] < 0 else ("INP", "INN")
     return {"INA": ina, "INB": inb, "VCM": "VCM", "EN": f"B{bit}", "SA": f"SA{bit}", "SB": f"SB{bit}"}
+
+
+def check_bus_symmetry(buses):
+    """SA and SB, INP and INN mirror each other; a B line has only VCM or shields beside it."""
+    quiet = {"VCM", SHIELD}
+    for net, other in zip(buses, reversed(buses)):
+        pair = {net, other}
+        switch_pair = {f"SA{net[-1]}", f"SB{net[-1]}"}
+        if not (pair <= {"INP", "INN"} or pair <= {*quiet, *(f"B{bit}" for bit in range(design.BITS))}
+                or pair == switch_pair):
+            raise ValueError(f"buses {buses} do not mirror about the middle: {net} faces {other}")
+    for index, net in enumerate(buses):
+        if net.startswith("B") and not all(buses[j] in quiet for j in (index - 1, index + 1) if 0 <= j < len(buses)):
+            raise ValueError(f"{net} has a bus other than VCM or a shield beside it")
 
 
 def check_box_rows(rows=BOX_ROWS, left_pins=LEFT_PINS, right_pins=RIGHT_PINS):
@@ -377,8 +397,10 @@ def check_box_rows(rows=BOX_ROWS, left_pins=LEFT_PINS, right_pins=RIGHT_PINS):
         raise ValueError("an even count of switch rows would put a VSS ring on top, where the VDD pins go")
     for row in rows:
         needed = {net for bit in set(row.bits) for net in slice_ports(bit).values()}
-        if needed != set(row.buses) or len(row.buses) != len(needed):
-            raise ValueError(f"a switch row has buses {sorted(row.buses)} for nets {sorted(needed)}")
+        nets = [net for net in row.buses if net != SHIELD]
+        if needed != set(nets) or len(nets) != len(needed):
+            raise ValueError(f"a switch row has buses {sorted(nets)} for nets {sorted(needed)}")
+        check_bus_symmetry(row.buses)
     if set(left_pins) != set(INPUT_NETS) or set(right_pins) != set(OUTPUT_NETS):
         raise ValueError("every input needs a pin on the left and every output one on the right")
     for pins in (left_pins, right_pins):
@@ -436,25 +458,29 @@ def switch_boxes_block(drawing):
 
     # ROWS
     # Inputs run from the left edge across the row. Outputs start at the first slice of their bit.
-    bus_y = {}
+    bus_y, shield_ys = {}, []
     for row_index, (row, offset) in enumerate(zip(BOX_ROWS, offsets)):
         view = Placed(drawing, -left, offset - bottom, mirror_y=row.mirror)
         slices = [slice_ports(bit) for bit in row.bits]
-        bus_left, bus_right = {}, {}
+        bus_left, bus_right = {SHIELD: left}, {SHIELD: ring_right}
         for net in row.buses:
+            if net == SHIELD:
+                continue
             if net in INPUT_NETS:
                 bus_left[net], bus_right[net] = left, ring_right
             else:
                 start = min(index for index, ports in enumerate(slices) if net in ports.values())
                 bus_left[net], bus_right[net] = snap(start * SLICE_PITCH + first), right
-        local = switch_row(view, plan, slices, list(row.buses), bus_left, bus_right)
+        local, shields = switch_row(view, plan, slices, list(row.buses), bus_left, bus_right)
         sign = -1 if row.mirror else 1
         for net, y in local.items():
             bus_y[(net, row_index)] = snap(offset + sign * y)
+        shield_ys += [snap(offset + sign * y) for y in shields]
 
     # RISERS
+    # The shields hang on the VCM riser.
     for net, x in riser_x.items():
-        ys = sorted(bus_y[(net, row_index)] for row_index in rows_of[net])
+        ys = sorted([bus_y[(net, row_index)] for row_index in rows_of[net]] + (shield_ys if net == "VCM" else []))
         spine(shift, x, ys[0], ys[-1])
         for y in ys[1:-1]:
             via_stack(shift, x, y, "met1", "met2")
