@@ -88,6 +88,31 @@ def code_value(code):
     return sum(BIT_SIGN[bit] * units(bit) for bit in range(BITS) if code >> bit & 1)
 
 
+# TAP VECTOR
+# A raised cosine over the 150 ns window, sampled at the start of each 6.25 ns sub-interval with the peak
+# on sub-interval 12, scaled to 13 and rounded. Sub-interval 0 falls on the zero crossing three symbols
+# out, where the capacitors are reset. The roll-off is ours; the reference study may change it.
+SUB_INTERVALS = 24
+SUB_INTERVALS_PER_SYMBOL = 4
+ROLL_OFF = 0.25
+
+
+def raised_cosine(t):
+    """Raised-cosine pulse at t symbols from its peak."""
+    sinc = lambda x: 1.0 if x == 0 else math.sin(math.pi * x) / (math.pi * x)
+    if abs(1 - (2 * ROLL_OFF * t) ** 2) < 1e-12:  # the removable point at t = 1 / (2 ROLL_OFF)
+        return math.pi / 4 * sinc(1 / (2 * ROLL_OFF))
+    return sinc(t) * math.cos(math.pi * ROLL_OFF * t) / (1 - (2 * ROLL_OFF * t) ** 2)
+
+
+def tap_values():
+    centre = SUB_INTERVALS // 2
+    peak = max(code_value(code) for code in range(2 ** BITS))
+    low = min(code_value(code) for code in range(2 ** BITS))
+    return tuple(max(low, min(peak, round(peak * raised_cosine((index - centre) / SUB_INTERVALS_PER_SYMBOL))))
+                 for index in range(SUB_INTERVALS))
+
+
 # COMMON-CENTROID ROW
 ROW_ORDER = (3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3)
 DUMMY = "dummy"

@@ -4,8 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from meridian_mac.design import BITS, code_value
-from meridian_mac.stimulus import INL_SUB_INTERVALS, SUB_INTERVAL_NS, inl_schedule
+from meridian_mac.design import BITS, code_value, tap_values
+from meridian_mac.stimulus import INL_SUB_INTERVALS, SUB_INTERVAL_NS, inl_schedule, window_schedule
 
 LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -123,11 +123,45 @@ def mac_inl(folder):
     from meridian_mac.trim import choose, read_table  # trim imports this module
 
     schedule = inl_schedule()
-    code, volts = read_boundaries(Path(folder) / "inl_table.txt", schedule)
+    code, volts = read_boundaries(Path(folder) / "boundaries.txt", schedule)
     chosen = choose(read_table(Path(folder) / "gain_table.txt"))
     if chosen.code != code:
         raise MeasureError(f"the deck ran trim code {code}, but its trim table gives {chosen.code}")
     return {"trim_code": code, **inl_figures(volts, schedule, chosen.corner.g_dm, chosen.c_dm)}
+
+
+# WINDOW
+FULL_SCALE_V = 0.05  # differential input of mac_inl and mac_window
+
+
+def window_figures(volts, schedule, gm13_us, c_dm_pf):
+    """Parked offset, gain of the tap window against the ideal sum of its taps, and the reset's residue."""
+    if not (gm13_us > 0 and c_dm_pf > 0):
+        raise MeasureError(f"gm13 {gm13_us} uS and C {c_dm_pf} pF must be positive")
+    # one tap unit over one sub-interval: a unit gm is gm13 / 13, and each output takes half the drive
+    unit_v = gm13_us * 1e-6 / 13 * FULL_SCALE_V * SUB_INTERVAL_NS * 1e-9 / (c_dm_pf * 1e-12)
+    ideal = sum(tap_values()) * unit_v
+    window = volts[schedule.reads["window"]]
+    if not window > 0:
+        raise MeasureError(f"the window of the tap vector ends at {window:.4g} V, not above zero")
+    return {
+        "offset_mv": volts[schedule.reads["parked"]] * 1e3,
+        "window_mv": window * 1e3,
+        "window_gain": window / ideal,
+        "reset_residue_pct": abs(volts[schedule.reads["residue"]]) / window * 100,
+    }
+
+
+def mac_window(folder):
+    from meridian_mac.trim import choose, read_table  # trim imports this module
+
+    schedule = window_schedule()
+    code, volts = read_boundaries(Path(folder) / "boundaries.txt", schedule)
+    chosen = choose(read_table(Path(folder) / "gain_table.txt"))
+    if chosen.code != code:
+        raise MeasureError(f"the deck ran trim code {code}, but its trim table gives {chosen.code}")
+    figures = window_figures(volts, schedule, chosen.corner.gm13, chosen.c_dm)
+    return {"trim_code": code, **figures, "tau_ns": chosen.tau_ns}
 
 
 # POST STEP
@@ -136,13 +170,16 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True)
     benches.add_parser("gm_weights", help="INL and DNL of the row").add_argument("codes", help="the code currents that gm_weights writes")
     benches.add_parser("mac_inl", help="INL, DNL and dynamic error of mac").add_argument("folder", help="the run's folder")
+    benches.add_parser("mac_window", help="offset, window gain and reset residue of mac").add_argument("folder", help="the run's folder")
     args = parser.parse_args(argv)
     try:
         if args.bench == "gm_weights":
             lsb, inl, dnl = row_linearity(args.codes)
             figures = {"lsb_ua": lsb, "inl_lsb": inl, "dnl_lsb": dnl}
-        else:
+        elif args.bench == "mac_inl":
             figures = mac_inl(args.folder)
+        else:
+            figures = mac_window(args.folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

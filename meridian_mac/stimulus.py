@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from meridian_mac.design import BITS, code_value
+from meridian_mac.design import BITS, SUB_INTERVALS, code_value, tap_values
 
 SUB_INTERVAL_NS = 6.25
 EDGE_NS = 0.1
@@ -73,6 +73,27 @@ def inl_schedule():
     return schedule
 
 
+def window_schedule():
+    """A window with every bit parked, a window of the tap vector, and the reset that starts the next.
+
+    Each window begins with its reset, in the sub-interval of tap 0.
+    """
+    schedule = Schedule()
+    schedule.reset(FIRST_RESET_SUB_INTERVALS)
+    schedule.reset()
+    _, schedule.reads["parked"] = schedule.hold(0, SUB_INTERVALS - 1)
+    schedule.reset()
+    taps = tap_values()
+    if taps[0] != 0:
+        raise ValueError("tap 0 must be 0, since its sub-interval holds the reset")
+    for tap in taps[1:]:
+        schedule.hold(tap, 1)
+    schedule.reads["window"] = len(schedule.steps)
+    schedule.reset()
+    schedule.reads["residue"] = len(schedule.steps)
+    return schedule
+
+
 # PWL SOURCES
 def pwl(levels):
     """Points of a PWL source that holds each level for a sub-interval and moves at its start."""
@@ -103,7 +124,7 @@ def stimulus(schedule):
     return lines
 
 
-SCHEDULES = {"mac_inl": inl_schedule}
+SCHEDULES = {"mac_inl": inl_schedule, "mac_window": window_schedule}
 
 
 def main(argv=None):

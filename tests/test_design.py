@@ -135,3 +135,16 @@ def test_bit_centroid_is_row_centre(bit):
     centre = (len(slots) - 1) / 2
     places = [index for index, entry in enumerate(slots) if entry == bit]
     assert sum(places) / len(places) == centre
+
+
+def test_tap_vector():
+    taps = design.tap_values()
+    assert len(taps) == design.SUB_INTERVALS
+    assert taps[0] == 0 and max(taps) == taps[12] == 13 and min(taps) >= -2
+    assert taps[1:12] == taps[13:][::-1]
+    assert sum(abs(tap) for tap in taps) == 77
+
+
+def test_raised_cosine_at_its_removable_point():
+    t = 1 / (2 * design.ROLL_OFF)
+    assert design.raised_cosine(t) == pytest.approx((design.raised_cosine(t - 1e-6) + design.raised_cosine(t + 1e-6)) / 2, abs=1e-6)

@@ -3,11 +3,11 @@ import math
 import pytest
 
 from conftest import ROOT
-from meridian_mac.design import code_value
+from meridian_mac.design import code_value, tap_values
 from meridian_mac.measure import (
-    MeasureError, boundary_names, dynamic_errors, inl_figures, main, read_boundaries,
+    MeasureError, boundary_names, dynamic_errors, inl_figures, main, read_boundaries, window_figures,
 )
-from meridian_mac.stimulus import SUB_INTERVAL_NS, inl_schedule, main as write_stimulus, value_code
+from meridian_mac.stimulus import SUB_INTERVAL_NS, inl_schedule, main as write_stimulus, value_code, window_schedule
 
 SCHEDULE = inl_schedule()
 G_DM_US, C_DM_PF = 8.0, 5.0
@@ -53,10 +53,11 @@ def test_dynamic_steps_alternate_after_the_reset():
     assert all(SCHEDULE.steps[start][0] == 0 and SCHEDULE.steps[start - 1][0] == 0 for _, start, _ in steps)
 
 
-def test_committed_stimulus_is_the_generators(tmp_path):
+@pytest.mark.parametrize("bench", ["mac_inl", "mac_window"])
+def test_committed_stimulus_is_the_generators(tmp_path, bench):
     written = tmp_path / "stimulus.inc"
-    assert write_stimulus(["mac_inl", str(written)]) == 0
-    assert written.read_text() == (ROOT / "benches" / "mac_inl_stimulus.inc").read_text()
+    assert write_stimulus([bench, str(written)]) == 0
+    assert written.read_text() == (ROOT / "benches" / f"{bench}_stimulus.inc").read_text()
 
 
 # DYNAMIC ERROR
@@ -126,7 +127,7 @@ def table(volts, code=3):
 
 
 def test_table_is_read_back(tmp_path):
-    path = tmp_path / "inl_table.txt"
+    path = tmp_path / "boundaries.txt"
     path.write_text(table(integrate()))
     code, volts = read_boundaries(path, SCHEDULE)
     assert code == 3 and volts == integrate()
@@ -142,13 +143,57 @@ def test_broken_table_fails(tmp_path, edit):
         lines.append(lines[index])
     else:
         lines[index] = "v_b10 = 1.2.3\n"
-    path = tmp_path / "inl_table.txt"
+    path = tmp_path / "boundaries.txt"
     path.write_text("".join(lines))
     with pytest.raises(MeasureError, match="v_b10"):
         read_boundaries(path, SCHEDULE)
 
 
 def test_post_step_fails_without_the_trim_table(tmp_path, capsys):
-    (tmp_path / "inl_table.txt").write_text(table(integrate()))
+    (tmp_path / "boundaries.txt").write_text(table(integrate()))
     assert main(["mac_inl", str(tmp_path)]) == 1
     assert capsys.readouterr().err.startswith("error: ")
+
+
+# WINDOW
+WINDOW = window_schedule()
+GM13_US = 13 * 36.0
+
+
+def window_volts(offset_v=0.0, residue_v=0.0, gain=1.0):
+    unit = GM13_US * 1e-6 / 13 * 0.05 * SUB_INTERVAL_NS * 1e-9 / (C_DM_PF * 1e-12)
+    volts = [0.0] * WINDOW.boundaries
+    volts[WINDOW.reads["parked"]] = offset_v
+    volts[WINDOW.reads["window"]] = gain * sum(tap_values()) * unit
+    volts[WINDOW.reads["residue"]] = residue_v
+    return volts
+
+
+def test_window_against_hand_figures():
+    # 36 uS per unit, 50 mV and 6.25 ns on 5 pF is 2.25 mV a tap unit; the taps add up to 57
+    assert sum(tap_values()) == 57
+    figures = window_figures(window_volts(offset_v=-0.012, residue_v=0.0011, gain=0.9), WINDOW, GM13_US, C_DM_PF)
+    assert figures["window_mv"] == pytest.approx(0.9 * 57 * 2.25)
+    assert figures["window_gain"] == pytest.approx(0.9)
+    assert figures["offset_mv"] == pytest.approx(-12.0)
+    assert figures["reset_residue_pct"] == pytest.approx(0.0011 / (0.9 * 57 * 2.25e-3) * 100)
+
+
+@pytest.mark.parametrize("residue", [-0.01001, 0.00999])
+def test_residue_either_side_of_one_percent(residue):
+    volts = window_volts(gain=1.0)
+    volts[WINDOW.reads["residue"]] = residue * volts[WINDOW.reads["window"]]
+    found = window_figures(volts, WINDOW, GM13_US, C_DM_PF)["reset_residue_pct"]
+    assert found == pytest.approx(abs(residue) * 100)
+
+
+def test_window_that_ends_below_zero_fails():
+    with pytest.raises(MeasureError, match="not above zero"):
+        window_figures(window_volts(gain=-0.5), WINDOW, GM13_US, C_DM_PF)
+
+
+def test_window_schedule_resets_in_tap_zero():
+    assert tap_values()[0] == 0
+    window_start = WINDOW.reads["window"] - (len(tap_values()) - 1)
+    assert WINDOW.steps[window_start - 1][0] == 1
+    assert WINDOW.steps[WINDOW.reads["window"]][0] == 1
