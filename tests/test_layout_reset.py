@@ -190,16 +190,17 @@ def test_guard_rings_are_closed(drawn):
 
 
 def test_sizes_just_inside_the_tolerance_are_drawn(monkeypatch):
-    monkeypatch.setattr(design, "RESET_SHORT_NMOS", design.Mos(design.NMOS, w=40.35, l=0.15))
+    drawn = design.RESET_SHORT_NMOS.w
+    monkeypatch.setattr(design, "RESET_SHORT_NMOS", design.Mos(design.NMOS, w=drawn + 0.35, l=0.15))
     fingers = reset.finger_plan()
-    assert 2 * fingers.short * fingers.width["n"] == 40.0
+    assert 2 * fingers.short * fingers.width["n"] == drawn
     reset.reset_block(Drawing("reset"))
 
 
 @pytest.mark.parametrize("name, size", [
-    ("RESET_SHORT_NMOS", (design.NMOS, 40.45, 0.15)),  # 1.1 % over what 5 um fingers give
-    ("RESET_SHORT_PMOS", (design.PMOS, 39.55, 0.35)),
-    ("RESET_TIE_PMOS", (design.PMOS, 25.0, 0.35)),  # five fingers against four in the NMOS
+    ("RESET_SHORT_NMOS", (design.NMOS, design.RESET_SHORT_NMOS.w * 1.011, 0.15)),  # 1.1 % over what the fingers give
+    ("RESET_SHORT_PMOS", (design.PMOS, design.RESET_SHORT_PMOS.w * 0.989, 0.35)),
+    ("RESET_TIE_PMOS", (design.PMOS, design.RESET_TIE_NMOS.w + 5.0, 0.35)),  # one finger more than the NMOS
     ("RESET_INV_NMOS", (design.NMOS, 1.0, 0.18)),  # L other than the strip's
     ("RESET_INV_PMOS", (design.PMOS, 12.0, 0.35)),  # fingers wider than the strip
 ])
