@@ -115,9 +115,9 @@ def source_lines(name, node, levels):
     return lines
 
 
-def stimulus(schedule):
+def stimulus(schedule, step_ns=TIME_STEP_NS):
     steps = schedule.steps
-    lines = [f".tran {TIME_STEP_NS:g}n {len(steps) * SUB_INTERVAL_NS:g}n"]
+    lines = [f".tran {step_ns:g}n {len(steps) * SUB_INTERVAL_NS:g}n"]
     lines += source_lines("vrst", "rst", [rst for rst, _ in steps])
     for bit in range(BITS):
         lines += source_lines(f"vb{bit}", f"b{bit}", [code >> bit & 1 for _, code in steps])
@@ -131,13 +131,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.stimulus")
     parser.add_argument("bench", choices=sorted(SCHEDULES))
     parser.add_argument("path", help="the include file to write")
+    parser.add_argument("--step", type=float, default=TIME_STEP_NS, help="largest step of the transient in ns")
     args = parser.parse_args(argv)
     schedule = SCHEDULES[args.bench]()
+    options = "" if args.step == TIME_STEP_NS else f" --step {args.step:g}"
     header = [
-        f"* Written by python3 -m meridian_mac.stimulus {args.bench}; the schedule is in meridian_mac/stimulus.py.",
+        f"* Written by python3 -m meridian_mac.stimulus {args.bench}{options}; the schedule is in meridian_mac/stimulus.py.",
         f"* {len(schedule.steps)} sub-intervals of {SUB_INTERVAL_NS} ns: the run, RST and B[3:0].",
     ]
-    Path(args.path).write_text("\n".join(header + stimulus(schedule)) + "\n")
+    Path(args.path).write_text("\n".join(header + stimulus(schedule, args.step)) + "\n")
     return 0
 
 

@@ -53,11 +53,15 @@ def test_dynamic_steps_alternate_after_the_reset():
     assert all(SCHEDULE.steps[start][0] == 0 and SCHEDULE.steps[start - 1][0] == 0 for _, start, _ in steps)
 
 
-@pytest.mark.parametrize("bench", ["mac_inl", "mac_window"])
-def test_committed_stimulus_is_the_generators(tmp_path, bench):
+@pytest.mark.parametrize("arguments, committed", [
+    (["mac_inl"], "benches/mac_inl_stimulus.inc"),
+    (["mac_window"], "benches/mac_window_stimulus.inc"),
+    (["mac_inl", "--step", "0.05"], "benches/study/mac_inl_fine_stimulus.inc"),
+])
+def test_committed_stimulus_is_the_generators(tmp_path, arguments, committed):
     written = tmp_path / "stimulus.inc"
-    assert write_stimulus([bench, str(written)]) == 0
-    assert written.read_text() == (ROOT / "benches" / f"{bench}_stimulus.inc").read_text()
+    assert write_stimulus([arguments[0], str(written), *arguments[1:]]) == 0
+    assert written.read_text() == (ROOT / committed).read_text()
 
 
 # DYNAMIC ERROR
