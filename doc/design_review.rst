@@ -7,14 +7,13 @@ the design review of the architecture. The second holds four cases of a later
 review of the plan, SR-1 to SR-4. The third holds the cases that our own
 measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to the second part of step 2 of the plan's order of work:
-the bench mac_gain on the extracted cell mac, the trim choice, the rows gain
-and current at every corner, the stretch row gain_mismatch and the fault
-gm3_equals_gm2. The first part of step 2 drew mac (the row with its replica
-units, the switch boxes, the gm2/gm3 compensation with its trim, the reset
-and the capacitors) and took it through DRC, LVS and extraction, with the
-schematic study of its trim windows and output common mode. Step 1 built the
-skeleton, the primitives, gm_unit and gm_row, the unit_op and gm_weights
+The status refers to the end of step 2 of the plan's order of work. The cell
+mac (the row with its replica units, the switch boxes, the gm2/gm3
+compensation with its trim, the reset and the capacitors) passes DRC, LVS and
+extraction, and on its extracted netlist the benches mac_gain, mac_inl and
+mac_window meet the rows gain, current, inl, dnl, dnl_nominal and the own row
+reset_residue, with the faults gm3_equals_gm2 and drop_msb_unit. Step 1 built
+the skeleton, the primitives, gm_unit and gm_row, the unit_op and gm_weights
 benches and the guard-ring fault. An open finding names the step of that
 order that will cover it.
 
@@ -45,7 +44,12 @@ Plan review findings
        reads -1.0 LSB. The fault entry on spec:inl stays and is listed as a
        miss if the fault survives it.
      - drop_msb_unit fault entries on spec:inl and spec:dnl_nominal
-     - Open, step 2
+     - Covered in step 2. tests/faults/drop_msb_unit.patch turns the MSB unit
+       left of the row's centre into a dummy. In sign-off the dnl_nominal
+       entry reads 0.947 to 0.989 LSB at all 12 corners and supplies. The inl
+       entry is caught at one point only (0.5012 LSB at ff_cold and 1.47 V,
+       the other 11 from 0.479), as this finding foresaw (report "Linearity
+       and window of mac", section Faults).
    * - DR-2
      - A trim code chosen hot latches cold
      - At ff the highest gain at 85 °C is given by k = 1 (33.6 dB). The same
@@ -85,9 +89,13 @@ Plan review findings
      - Sizes drawn in step 2: bit q has 2^q identical switch slices (cells
        switch_slice and switch_boxes), each of four transmission gates of
        NMOS 0.84/0.15 um and PMOS 0.84/0.35 um and its own inverter for the
-       complement. The figure stays open for mac_inl (dynamic at tt) and step
-       7 (other corners), and is defined by SR-4. BF-2 gives the settling of
-       one slice at each corner.
+       complement. On the extracted mac the stretch row dynamic reads 0.098
+       LSB at tt, and mac_inl prints 0.070 to 0.129 LSB at the four corners
+       and three supplies. The wiring of the switch nodes does not scale with
+       the bit (26 fF on SA0 for one slice, 61 fF on SA3 for eight), so bit 0
+       still integrates 2.7 % less per unit than bit 3 at tt; the INL stays
+       at 0.029 LSB there (report "Linearity and window of mac"). Step 7
+       runs the crossings.
    * - DR-5
      - The gain bench cannot see its own stability rule, and a negative G
        stops the run
@@ -132,7 +140,11 @@ Plan review findings
        (30 mV at 3 sigma). The unit is sized for offset as well as DNL. The
        datasheet gives removal of the offset with a parked window.
      - mac_window over 40 samples
-     - Open, step 2 (mac_window) and step 6 (datasheet)
+     - Measured in step 2 and missed. Over 40 samples at tt the parked
+       window ends with a sigma of 37.9 mV (5.52 pF per output), and the
+       stretch row window_offset reads 118.7 mV against 30 mV (report
+       "Linearity and window of mac", section Window). Removal by a parked
+       window stays for the datasheet in step 6.
    * - DR-8
      - Faults run on a stale build, or start sign-off inside sign-off
      - The fault patches change the generators, but the copy in which a patch
@@ -179,7 +191,10 @@ Plan review findings
      - Window gain and tau reported per corner. The gain row stays at 26 dB,
        and the barker row judges the result.
      - mac_window and barker
-     - Open, step 2 (mac_window) and step 7 (barker)
+     - mac_window reports the window gain and tau at the chosen code of
+       each corner: 0.931 and 998 ns at tt, 0.940 and 1,209 ns at ss, 0.896
+       and 639 ns at ff_cold, 0.749 and 247 ns at ff_hot (report "Linearity
+       and window of mac"). Open for barker in step 7.
    * - DR-12
      - The capacitor area line is short
      - A square 4 pF plate is 44.6 um wide, but capm.6 limits the short side
@@ -227,8 +242,10 @@ Plan review findings
      - Drawn in step 2 (cell reset): a short switch of NMOS 40/0.15 um and
        PMOS 40/0.35 um and two ties to VCM of half that width, and a 2.0 pF
        VCM plate. VCM now comes from eight replica inverters in the row, so
-       its output conductance is about eight unit gm. BF-3 gives the residue
-       of the drawn sizes in a schematic run. The row waits for mac_window.
+       its output conductance is about eight unit gm. On the extracted mac
+       the 40 um short left 1.89 % at ss, so the switches were doubled in
+       step 2 (BF-3). The own row reset_residue now reads at most 0.097 % (ss).
+       At ss and -40 °C, a crossing, 16 % is left (listed under crossings:*).
    * - DR-15
      - The trim range leaves ss with no stable code once the fingers are drawn
      - Drawn as series stacks, the fingers give 0.76 of their nominal gm at ss
@@ -288,10 +305,10 @@ Plan review findings
        k = 4 (35.66 dB). On the extracted mac, mac_gain forces only the
        differential output and searches the code of each mismatch sample.
        Every one of 40 samples has a stable code and at least 26 dB: lowest
-       35.14 dB at tt (the stretch row gain_mismatch, in CI), 28.39 dB at
-       ff_hot and 38.22 dB at ss and -40 °C (report "Trim choice and gain of
-       mac", section Mismatch). With one code per corner instead, three tt
-       dies fall to 0.097 to 0.099 of gm2 under code 3, so the calibration
+       35.76 dB at tt (the stretch row gain_mismatch, in CI), 28.07 dB at
+       ff_hot and 38.05 dB at ss and -40 °C (report "Trim choice and gain of
+       mac", section Mismatch). With one code per corner instead, two tt
+       dies fall to 0.092 and 0.095 of gm2 under code 3, so the calibration
        must search each tile; that stays open under calibration:* in
        signoff/pending.
    * - DR-18
@@ -315,7 +332,11 @@ Plan review findings
        level at its start, with the leak of the measured G_dm and C. The
        residue is taken after the full-scale window of mac_window.
      - mac_inl dynamic case and mac_window residue
-     - Open, step 2 (mac_inl and mac_window)
+     - Covered in step 2. tests/test_inl.py runs an ideal leaky integrator
+       through the mac_inl schedule and the dynamic error reads zero; the
+       same steps judged without the leak read over 0.05 LSB. The residue is
+       taken after the window of the tap vector in mac_window (report
+       "Linearity and window of mac").
 
 Second review of the plan
 -------------------------
@@ -392,7 +413,10 @@ built, and the fix suggested by the review is one way to meet it.
        taken from a settled sub-interval, not the first one after reset, so
        that the start-up is not counted as switching error.
      - degrades margin
-     - Not built yet, listed in signoff/pending
+     - Covered in step 2. mac_inl reads the output at every sub-interval
+       boundary and judges each step of the alternating case against the
+       settled third sub-interval of its static code, in LSBs of 6.25 ns.
+       The stretch row dynamic reads 0.098 LSB at tt.
 
 Findings from the built cells
 -----------------------------
@@ -455,10 +479,14 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
        ff_cold and ff_hot, and to 0.36 % at ss and -40 °C. In an earlier run
        of our own, outside sign-off, two thirds of the width (26.9 um) left
        1.4 % at ss and -40 °C.
-     - Sizes as drawn. The residue row itself is mac_window's, on the extracted
-       cell.
+     - On the extracted mac, where each output carries 5.9 pF at ss, the
+       40 um short left 1.89 % of a window of the tap vector at ss in
+       mac_window. The short is now NMOS 80/0.15 um and PMOS 80/0.35 um and
+       each tie half that, which leaves 0.097 % (sign-off, report "Linearity
+       and window of mac"). The reset cell grew from 296 to 471 um2.
      - minor
-     - Open, step 2 (mac_window)
+     - Covered at the four corners by the own row reset_residue. At ss and
+       -40 °C (a crossing) 16 % is left, listed under crossings:*.
    * - BF-4
      - mac is larger than the plan's lines for it
      - The outline of mac is 147.0 x 99.45 um, 14,619 um2 (sign-off's area
@@ -470,7 +498,8 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
        the compensation block.
      - None yet. The floorplan can lose about a tenth by moving the reset
        under the band, and more by giving the compensation block a squarer
-       shape.
+       shape. The shielded switch rows (BF-7) and the doubled reset (BF-3)
+       took mac to 15,389 um2 (sign-off, 2026-12-23).
      - degrades margin
      - Open, for the tile and its area row in step 4
    * - BF-5
@@ -487,7 +516,10 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
        C / G_dm grows by the same ratio (242 ns at ff_hot). mac_inl and
        mac_window measure these on the real node.
      - minor
-     - Open, step 2 (mac_inl and mac_window)
+     - Measured in step 2. With the wider reset the node is 5.52 pF at tt.
+       mac_inl reads an LSB of 3.87 mV over 12.5 ns at tt and mac_window a
+       window of 107.8 mV with tau of 998 ns (report "Linearity and window
+       of mac").
    * - BF-6
      - Wire resistance lowers the MAC's current, and an RC extraction is too
        slow for CI
@@ -504,6 +536,21 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
        settling depends on wire resistance, needs its own decision.
      - degrades margin
      - Open, step 2 (mac_inl) and step 4 (tile)
+   * - BF-7
+     - B lines kick one side of a switch-node pair
+     - The first extracted runs of mac_inl gave 0.67 LSB of DNL at ss and
+       1.33 V. Each B line ran beside one switch node of some bit (B2 3.0 fF
+       to SA2 and 0.57 fF to SB2, B0 2.7 fF to SB2), so each edge kicked one
+       side of a pair alone, and the bits moved the output by up to 0.57 mV
+       with no input. Without those 26 capacitors the same netlist gave
+       0.044 LSB of DNL at tt.
+     - In the switch rows each B line lies between VCM and a VCM shield bus,
+       and the buses mirror about the middle of the row, which
+       check_box_rows enforces. The boxes grew from 574 to 623 um2.
+     - blocks a requirement
+     - Covered in step 2. inl, dnl_nominal and dnl are met in sign-off, at
+       most 0.058, 0.078 and 0.207 (3 sigma) LSB (report "Linearity and
+       window of mac").
 
 CI time
 -------
@@ -539,3 +586,12 @@ number of cores).
        taskset. ``signoff run signoff/meridian.toml`` alone took 19.4 s wall,
        51.1 s user and 11.0 s system. No bench of mac runs in CI yet. All
        runs were made on 2026-12-22.
+   * - 2, mac_gain, mac_inl and mac_window
+     - CI_8 (8 cores), CI_2 (2 cores)
+     - 57.7
+     - ``signoff run signoff/meridian.toml`` took 10.8 min wall on 8 cores,
+       55.1 min user and 2.7 min system (2026-12-23). Summed run times, eight
+       at a time: mac_inl 22.7 min over 54 runs, mac_window 15.4 over 44,
+       mac_gain 9.2 over 45, the dropped-MSB fault entries 17.9 over 24 and
+       the gm3 entry 1.3. The 2-core estimate of the sign-off run is 29 min.
+       CI_RUNS

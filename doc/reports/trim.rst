@@ -14,7 +14,11 @@ runs behind them.
 Every run was made on 2026-12-23 with ngspice 45 on the combined SKY130
 models, through ``signoff sim`` from the project's root, on the netlist of mac
 that sign-off extracts from the layout (capacitance only, as in sign-off). The
-runs are listed under Runs at the end and cited as R1 and so on.
+runs are listed under Runs at the end and cited as R1 and so on. R1 to R5
+were made on the layout with the shielded switch rows and the doubled reset
+switches (report "Linearity and window of mac", section Changes to the
+layout). R6, R7 and R9 were made before those changes, which moved no DC
+figure of R1 in the digits given here; they added 0.11 pF to each output.
 
 Bench mac_gain
 --------------
@@ -84,8 +88,8 @@ The chosen code at each corner (R1):
      - 0.113
      - 466.8
      - 112.5
-     - 5.41
-     - 978
+     - 5.52
+     - 998
    * - ss, 1.33 V, 85 °C
      - 5
      - 35.64
@@ -93,8 +97,8 @@ The chosen code at each corner (R1):
      - 0.174
      - 300.9
      - 67.6
-     - 5.90
-     - 1,186
+     - 6.01
+     - 1,209
    * - ff_cold, 1.47 V, -40 °C
      - 2
      - 39.25
@@ -102,8 +106,8 @@ The chosen code at each corner (R1):
      - 0.152
      - 727.6
      - 177.5
-     - 4.96
-     - 625
+     - 5.06
+     - 639
    * - ff_hot, 1.47 V, 85 °C
      - 2
      - 30.12
@@ -111,8 +115,8 @@ The chosen code at each corner (R1):
      - 0.152
      - 657.6
      - 254.2
-     - 4.96
-     - 242
+     - 5.07
+     - 247
 
 The gain row (at least 26 dB) is met with 4.12 dB to spare at ff_hot, and
 the current row (at most 600 uA) with 346 uA to spare there. The chosen
@@ -123,8 +127,8 @@ the other end of the temperature range is 41.95 dB at -40 °C for tt and
 34.40 dB at 85 °C, and 38.82 dB at -40 °C for ss. At ff the two corners share
 one code, so ff_cold's -40 °C figures are ff_hot's cold end.
 
-The leak time constant tau = C / G_dm is shortest at ff_hot (242 ns), where
-the first tap of a 150 ns window keeps exp(-150 / 242) = 0.54 of its charge.
+The leak time constant tau = C / G_dm is shortest at ff_hot (247 ns), where
+the first tap of a 150 ns window keeps exp(-150 / 247) = 0.54 of its charge.
 
 Every code at each corner
 -------------------------
@@ -172,7 +176,7 @@ tt, 1.40 V, 27 °C:
      - 5.990
      - 0.030
      - 44.97
-     - 2050
+     - 2093
      - 112.1
      - unstable
    * - 3
@@ -181,7 +185,7 @@ tt, 1.40 V, 27 °C:
      - 8.987
      - 0.113
      - 38.52
-     - 978
+     - 998
      - 112.5
      - chosen
    * - 4
@@ -190,7 +194,7 @@ tt, 1.40 V, 27 °C:
      - 11.985
      - 0.197
      - 34.86
-     - 643
+     - 657
      - 112.9
      - stable
    * - 5
@@ -199,16 +203,16 @@ tt, 1.40 V, 27 °C:
      - 14.984
      - 0.281
      - 32.29
-     - 480
+     - 490
      - 113.3
      - stable
    * - 6
      - 11.359
-     - 14.233
+     - 14.234
      - 17.983
      - 0.365
      - 30.32
-     - 383
+     - 391
      - 113.7
      - stable
    * - 7
@@ -217,7 +221,7 @@ tt, 1.40 V, 27 °C:
      - 20.983
      - 0.449
      - 28.70
-     - 319
+     - 326
      - 114.1
      - stable
 
@@ -268,7 +272,7 @@ ss, 1.33 V, 85 °C:
      - 1.029
      - 0.006
      - 49.32
-     - 5705
+     - 5818
      - 67.1
      - unstable
    * - 4
@@ -277,7 +281,7 @@ ss, 1.33 V, 85 °C:
      - 3.001
      - 0.090
      - 40.02
-     - 1961
+     - 2000
      - 67.4
      - unstable
    * - 5
@@ -286,7 +290,7 @@ ss, 1.33 V, 85 °C:
      - 4.973
      - 0.174
      - 35.64
-     - 1186
+     - 1209
      - 67.6
      - chosen
    * - 6
@@ -295,7 +299,7 @@ ss, 1.33 V, 85 °C:
      - 6.946
      - 0.258
      - 32.73
-     - 851
+     - 868
      - 67.9
      - stable
    * - 7
@@ -304,7 +308,7 @@ ss, 1.33 V, 85 °C:
      - 8.918
      - 0.342
      - 30.56
-     - 664
+     - 677
      - 68.1
      - stable
 
@@ -332,12 +336,12 @@ ff_cold, 1.47 V, -40 °C:
      - 176.3
      - unstable
    * - 1
-     - 3.564
-     - 3.564
+     - 3.565
+     - 3.565
      - 16.562
      - 0.068
      - 46.20
-     - 1386
+     - 1416
      - 176.9
      - unstable
    * - 2
@@ -346,7 +350,7 @@ ff_cold, 1.47 V, -40 °C:
      - 20.520
      - 0.152
      - 39.25
-     - 625
+     - 639
      - 177.5
      - chosen
    * - 3
@@ -355,7 +359,7 @@ ff_cold, 1.47 V, -40 °C:
      - 24.484
      - 0.236
      - 35.45
-     - 404
+     - 413
      - 178.1
      - stable
    * - 4
@@ -364,7 +368,7 @@ ff_cold, 1.47 V, -40 °C:
      - 28.455
      - 0.320
      - 32.81
-     - 299
+     - 306
      - 178.7
      - stable
    * - 5
@@ -373,7 +377,7 @@ ff_cold, 1.47 V, -40 °C:
      - 32.431
      - 0.404
      - 30.79
-     - 238
+     - 243
      - 179.3
      - stable
    * - 6
@@ -382,7 +386,7 @@ ff_cold, 1.47 V, -40 °C:
      - 36.412
      - 0.488
      - 29.15
-     - 198
+     - 202
      - 179.9
      - stable
    * - 7
@@ -391,7 +395,7 @@ ff_cold, 1.47 V, -40 °C:
      - 40.398
      - 0.571
      - 27.77
-     - 169
+     - 173
      - 180.4
      - stable
 
@@ -415,16 +419,16 @@ ff_hot, 1.47 V, 85 °C:
      - 12.613
      - -0.015
      - 34.34
-     - 391
+     - 399
      - 252.2
      - unstable
    * - 1
-     - 3.564
+     - 3.565
      - 16.562
      - 16.562
      - 0.068
      - 31.98
-     - 298
+     - 305
      - 253.4
      - unstable
    * - 2
@@ -433,7 +437,7 @@ ff_hot, 1.47 V, 85 °C:
      - 20.520
      - 0.152
      - 30.12
-     - 242
+     - 247
      - 254.2
      - chosen
    * - 3
@@ -442,7 +446,7 @@ ff_hot, 1.47 V, 85 °C:
      - 24.484
      - 0.236
      - 28.58
-     - 203
+     - 208
      - 255.4
      - stable
    * - 4
@@ -451,7 +455,7 @@ ff_hot, 1.47 V, 85 °C:
      - 28.455
      - 0.320
      - 27.28
-     - 175
+     - 179
      - 255.9
      - stable
    * - 5
@@ -460,7 +464,7 @@ ff_hot, 1.47 V, 85 °C:
      - 32.431
      - 0.404
      - 26.14
-     - 154
+     - 158
      - 257.1
      - stable
    * - 6
@@ -469,7 +473,7 @@ ff_hot, 1.47 V, 85 °C:
      - 36.412
      - 0.488
      - 25.14
-     - 138
+     - 141
      - 257.9
      - stable
    * - 7
@@ -478,7 +482,7 @@ ff_hot, 1.47 V, 85 °C:
      - 40.398
      - 0.571
      - 24.24
-     - 125
+     - 127
      - 259.0
      - stable
 
@@ -523,12 +527,12 @@ gm3 cells that conduct. By hand:
   104.4 + 7.3 = 111.7 uA, against 112.5 uA measured. The four cells of the
   finger that is off carry no current, and the dummies and the inverters of
   the switch boxes, trim bits and reset are static.
-- C = 5.41 pF per output. The plate is 65.5 × 30.5 um, which the kit's
-  model widens by 0.15 um on each side, at 2.0 fF/um2, so 4.02 pF. The other
-  1.39 pF is mostly gate: each output carries the gates of 24 trim cells (12
-  of gm2 and all 12 of gm3), 7.48 um2 each, at most 1.49 pF with the
-  oxides of the lvt models (4.15 nm for the NMOS and 4.23 nm for the PMOS),
-  and the rest is wiring.
+- C = 5.52 pF per output. The plate is 65.5 × 30.5 um, which the kit's
+  model widens by 0.15 um on each side, at 2.0 fF/um2, so 4.02 pF. Most of
+  the other 1.50 pF is gate: each output carries the gates of 24 trim cells
+  (12 of gm2 and all 12 of gm3), 7.48 um2 each, at most 1.49 pF with the
+  oxides of the lvt models (4.15 nm for the NMOS and 4.23 nm for the PMOS).
+  The rest is wiring and the diffusions of the reset switches.
 
 The hand G_dm is 2 % above the bench's. The hand figures are taken at the
 trip point, while the outputs sit 10 mV below VCM.
@@ -615,26 +619,26 @@ meets the gain row:
      - Least G_dm / gm2
      - Highest idd (uA)
    * - tt (R2)
-     - 3 on 37 dies, 4 on 3
-     - 35.14 (sample 20, code 4)
-     - 0.1001 (sample 29, code 3)
-     - 116.2
+     - 3 on 38 dies, 4 on 2
+     - 35.76 (sample 17, code 4)
+     - 0.1021 (sample 1, code 3)
+     - 114.7
    * - ff_hot (R3)
      - 2 on all 40
-     - 28.39 (sample 30)
-     - 0.1336 (sample 23)
-     - 258.3
+     - 28.07 (sample 9)
+     - 0.1344 (sample 26)
+     - 257.0
    * - ss_cold (R4)
-     - 5 on 31 dies, 4 on 9
-     - 38.22 (sample 40, code 5)
-     - 0.1008 (sample 13, code 4)
-     - 23.0
+     - 5 on 36 dies, 4 on 4
+     - 38.05 (sample 21, code 5)
+     - 0.1023 (sample 13, code 4)
+     - 22.0
 
 With the nominal die's code applied to every die instead, ff_hot (code 2)
 and ss_cold (code 5) still meet the rule on all 40 dies, with at least 0.134
-and 0.117 of gm2. At tt, code 3 falls under the rule on three dies (samples
-9, 20 and 23, at 0.097, 0.099 and 0.099 of gm2), which still have a positive
-G_dm and at least 36.95 dB. The search moves them to code 4. The calibration
+and 0.128 of gm2. At tt, code 3 falls under the rule on two dies (samples 17
+and 26, at 0.095 and 0.092 of gm2), which still have a positive G_dm and at
+least 36.95 dB. The search moves them to code 4. The calibration
 routine must therefore search each tile rather than apply one code per
 corner; its row stays in signoff/pending with that reason. These figures
 come from ``python3 -m meridian_mac.trim --code K`` on each sample's table.
@@ -744,4 +748,4 @@ Every run was made on 2026-12-23 from the project's root.
    * - R9
      - ``signoff sim CONFIG mac_gain --samples 0``, where CONFIG is a copy of
        signoff/meridian.toml with ``parasitics = "rc"`` in the cell entry of
-       mac, kept outside the project
+       mac, kept outside the project; made before the layout changes

@@ -2,7 +2,7 @@
 
 meridian-mac is a Python library of SKY130 layout primitives and the mixed-signal blocks built from them. The first release holds a 4-bit inverter-transconductor MAC (tap weights 1, -2, 4 and 8, sign-twisting switch boxes, gm2/gm3 compensation with a 3-bit trim, integration capacitors with reset) and a 16x8 dual-port register file of our own 8T cell, at 1.4 V.
 
-What is built so far is the cell `mac` with its blocks, each also a cell of its own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. They pass DRC, LVS and extraction in sign-off. On the extracted `mac`, the bench `mac_gain` chooses the gm3 trim code at each corner and meets the gain and current rows. Everything else of the release is listed in `signoff/pending`.
+What is built so far is the cell `mac` with its blocks, each also a cell of its own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. They pass DRC, LVS and extraction in sign-off. On the extracted `mac`, the bench `mac_gain` chooses the gm3 trim code at each corner and meets the gain and current rows, `mac_inl` meets the INL and DNL rows, and `mac_window` gives the window's offset, gain and reset residue. Both transient benches integrate at the code that the trim search of their own run chooses. Everything else of the release is listed in `signoff/pending`.
 
 The MAC's ports are those of the plan, with the buses written bit by bit:
 
@@ -49,7 +49,8 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 | `meridian_mac/design.py` | sizes and counts, read by both generators |
 | `meridian_mac/netlist/` | Hdl21 generators |
 | `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates) and the block generators |
-| `meridian_mac/measure.py` | reading of bench output, INL and DNL |
+| `meridian_mac/measure.py` | reading of bench output; INL, DNL, dynamic error, window gain and reset residue |
+| `meridian_mac/stimulus.py` | the RST and B[3:0] schedules of mac_inl and mac_window, written to `benches/*_stimulus.inc` |
 | `meridian_mac/trim.py` | the trim-code choice from mac_gain's table, run after each mac_gain run |
 | `benches/` | ngspice decks for sign-off and characterisation |
 | `signoff/` | configuration, limits and the pending list; `characterisation.toml` adds the study benches and the crossings for `signoff sim` |
