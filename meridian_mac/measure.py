@@ -119,15 +119,21 @@ def inl_figures(volts, schedule, g_dm_us, c_dm_pf):
     return {"lsb_mv": lsb * 1e3, "inl_lsb": inl, "dnl_lsb": dnl, "dyn_err_lsb": max(abs(error) for error in errors)}
 
 
-def mac_inl(folder):
+def read_run(folder, schedule):
+    """The trim code that the run chose, from its trim table, and its output at every boundary."""
     from meridian_mac.trim import choose, read_table  # trim imports this module
 
-    schedule = inl_schedule()
     code, volts = read_boundaries(Path(folder) / "boundaries.txt", schedule)
     chosen = choose(read_table(Path(folder) / "gain_table.txt"))
     if chosen.code != code:
         raise MeasureError(f"the deck ran trim code {code}, but its trim table gives {chosen.code}")
-    return {"trim_code": code, **inl_figures(volts, schedule, chosen.corner.g_dm, chosen.c_dm)}
+    return chosen, volts
+
+
+def mac_inl(folder):
+    schedule = inl_schedule()
+    chosen, volts = read_run(folder, schedule)
+    return {"trim_code": chosen.code, **inl_figures(volts, schedule, chosen.corner.g_dm, chosen.c_dm)}
 
 
 # WINDOW
@@ -153,15 +159,10 @@ def window_figures(volts, schedule, gm13_us, c_dm_pf):
 
 
 def mac_window(folder):
-    from meridian_mac.trim import choose, read_table  # trim imports this module
-
     schedule = window_schedule()
-    code, volts = read_boundaries(Path(folder) / "boundaries.txt", schedule)
-    chosen = choose(read_table(Path(folder) / "gain_table.txt"))
-    if chosen.code != code:
-        raise MeasureError(f"the deck ran trim code {code}, but its trim table gives {chosen.code}")
+    chosen, volts = read_run(folder, schedule)
     figures = window_figures(volts, schedule, chosen.corner.gm13, chosen.c_dm)
-    return {"trim_code": code, **figures, "tau_ns": chosen.tau_ns}
+    return {"trim_code": chosen.code, **figures, "tau_ns": chosen.tau_ns}
 
 
 # POST STEP

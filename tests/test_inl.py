@@ -201,3 +201,12 @@ def test_window_schedule_resets_in_tap_zero():
     window_start = WINDOW.reads["window"] - (len(tap_values()) - 1)
     assert WINDOW.steps[window_start - 1][0] == 1
     assert WINDOW.steps[WINDOW.reads["window"]][0] == 1
+
+
+def test_post_step_fails_when_the_deck_ran_another_code(tmp_path, capsys):
+    (tmp_path / "gain_table.txt").write_text((ROOT / "tests/cases/trim/tt_gain_table.txt").read_text())
+    (tmp_path / "boundaries.txt").write_text(table(integrate(), code=4))
+    assert main(["mac_inl", str(tmp_path)]) == 1
+    assert "ran trim code 4" in capsys.readouterr().err
+    (tmp_path / "boundaries.txt").write_text(table(integrate(), code=3))
+    assert main(["mac_inl", str(tmp_path)]) == 0
