@@ -263,8 +263,8 @@ sign-off setting is thus under 0.05 LSB in every figure.
 Changes to the layout
 ---------------------
 
-The first extracted runs of mac_inl failed dnl_nominal at ss (0.667 LSB at
-1.33 V, 0.519 LSB at 1.40 V) and came close at tt and 1.33 V (0.485 LSB). The
+The first extracted runs of mac_inl (R2) failed dnl_nominal at ss (0.667 LSB
+at 1.33 V, 0.519 LSB at 1.40 V) and came close at tt and 1.33 V (0.485 LSB). The
 charge per unit of each bit was 3.40, 3.85, 4.11 and 3.93 mV at tt and
 1.40 V, where the schematic gives 4.45 mV for all four. With zero input the
 bits still moved the output by -0.46, +0.23, +0.57 and -0.22 mV, so most of
@@ -278,11 +278,12 @@ put each B line between VCM and a VCM shield bus, and the buses mirror about
 the middle of the row; check_box_rows refuses any other order. The boxes grew
 from 574 to 623 um2.
 
-The first mac_window runs left 1.89 % of the tap window after the reset at
-ss. The reset switches were doubled (short 80 um, ties 40 um), which gives
-0.097 %. The reset cell grew from 296 to 471 um2, and mac from 14,619 to
+A sign-off run made before the change left 1.89 % of the tap window after
+the reset at ss. The reset switches were doubled (short 80 um, ties 40 um), which gives
+0.097 % (S1). The reset cell grew from 296 to 471 um2, and mac from 14,619 to
 15,389 um2. The reset's residue also reached into mac_inl, whose INL at ss
-and 1.33 V fell from 0.118 to 0.052 LSB with the wider switches.
+and 1.33 V fell from 0.118 LSB (R2, after the switch-row change) to 0.052 LSB
+(S1) with the wider switches.
 
 Faults
 ------
@@ -336,10 +337,11 @@ Runs
    * - R1
      - ``signoff sim signoff/characterisation.toml mac_inl_fine --corner tt --samples 0``
    * - R2
-     - ``signoff sim signoff/meridian.toml mac_inl --corner tt,ss --samples 0
-       --at vdd=1.33,1.4`` before the switch-row and reset changes, and the
-       same with the B-line capacitors taken out of the extracted netlist by
-       hand
+     - ``signoff sim signoff/meridian.toml mac_inl --samples 0`` before the
+       switch-row and reset changes; ngspice on the tt run's deck with the
+       B-line capacitors taken out of its extracted netlist by hand; and
+       ``signoff sim signoff/meridian.toml mac_inl --corner tt,ss --samples 0
+       --at vdd=1.33,1.4`` after the switch-row change alone
    * - R3
      - ``signoff sim signoff/characterisation.toml mac_window --corner
        ss,ss_cold,tt,ff_hot --samples 0 --at vdd=1.33,1.47``
