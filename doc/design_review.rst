@@ -587,11 +587,13 @@ number of cores).
        51.1 s user and 11.0 s system. No bench of mac runs in CI yet. All
        runs were made on 2026-12-22.
    * - 2, mac_gain, mac_inl and mac_window
-     - CI_8 (8 cores), CI_2 (2 cores)
+     - 14.5 (8 cores), 39.7 (2 cores)
      - 57.7
      - ``signoff run signoff/meridian.toml`` took 10.8 min wall on 8 cores,
        55.1 min user and 2.7 min system (2026-12-23). Summed run times, eight
        at a time: mac_inl 22.7 min over 54 runs, mac_window 15.4 over 44,
        mac_gain 9.2 over 45, the dropped-MSB fault entries 17.9 over 24 and
        the gm3 entry 1.3. The 2-core estimate of the sign-off run is 29 min.
-       CI_RUNS
+       ``env -i HOME= PATH=/usr/bin:... bash .ci/run`` on a fresh clone took
+       14.5 min wall on 8 cores (0a239e7) and 39.7 min held to 2 cores by
+       taskset (8454728), both with an empty HOME, on 2026-12-23.
