@@ -216,3 +216,29 @@ class Plate:
 
 INTEGRATION_CAP = Plate(w=65.5, l=30.5)  # one on each output, about 4 pF
 VCM_CAP = Plate(w=31.5, l=31.5)  # about 2 pF
+
+
+# REGISTER FILE
+# Own 8T cell and periphery on the logic devices, no SRAM core rules.
+RF_NMOS = "nfet_01v8"
+RF_PMOS = "pfet_01v8"
+RF_WORDS = 16
+RF_BITS = 8
+RF_ADDRESS_BITS = 4
+RF_ROW_HEIGHT = 4.6  # every bitcell and periphery gate row, rails centred on its edges
+
+CELL_PULL_DOWN = Mos(RF_NMOS, w=0.42, l=0.15)
+CELL_PULL_UP = Mos(RF_PMOS, w=0.42, l=0.15)
+CELL_ACCESS = Mos(RF_NMOS, w=0.42, l=0.15)
+CELL_READ = Mos(RF_NMOS, w=0.42, l=0.15)  # both devices of the read stack
+
+# one finger of a periphery gate; a gate of drive x has x fingers in parallel
+GATE_NMOS = Mos(RF_NMOS, w=0.64, l=0.15)
+GATE_PMOS = Mos(RF_PMOS, w=0.84, l=0.15)
+PRECHARGE_PMOS = Mos(RF_PMOS, w=0.84, l=0.15)
+KEEPER_PMOS = Mos(RF_PMOS, w=0.42, l=1.0)
+
+# NAND2 and inverter pairs between the read clock and the replica wordline. None are needed, since
+# the extracted path alone holds RDATA for 1.6 ns at ff_hot.
+REPLICA_DELAY_STAGES = 0
+WRITE_PULSE_STAGES = 5  # NAND2 and inverter pairs that set the write wordline's pulse width

@@ -1,9 +1,9 @@
 import sys
 from pathlib import Path
 
-from . import gm, mac, reset, switches, trim
+from . import gm, mac, regfile, reset, switches, trim
 
-CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS}
+CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS, **regfile.CELLS}
 
 
 def main(argv):
