@@ -7,7 +7,11 @@ the design review of the architecture. The second holds four cases of a later
 review of the plan, SR-1 to SR-4. The third holds the cases that our own
 measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to the end of step 2 of the plan's order of work. The cell
+The status refers to the first half of step 3 of the plan's order of work.
+The cell regfile (our own 8T cell in a 16x8 array with its periphery) passes
+DRC, LVS and extraction, and on its extracted netlist rf_read meets the row
+read_access and the own rows read_hold and read_transitions. rf_pattern and
+the bitline faults come in the second half. In step 2 the cell
 mac (the row with its replica units, the switch boxes, the gm2/gm3
 compensation with its trim, the reset and the capacitors) passes DRC, LVS and
 extraction, and on its extracted netlist the benches mac_gain, mac_inl and
@@ -128,7 +132,13 @@ Plan review findings
        loads at the sub-interval boundary, and the word for tap n + 1 is read
        during sub-interval n.
      - rf_read with repeated 0x00 and 0xFF, and the tile bench
-     - Open, step 3 (rf_read) and step 4 (tile)
+     - Covered for the register file in step 3, open for the tile in step 4.
+       The output latches open on a replica bitline and close as soon as
+       RCLK falls, before precharge starts. rf_read reads 0x00 and 0xFF
+       twice each from different words. In sign-off RDATA holds the previous
+       word for at least 1.61 ns (ff_hot), changes once at every corner
+       (read_transitions 0) and is valid within 3.73 ns (ss) against the
+       4 ns row (report "Register file", S1).
    * - DR-7
      - The window offset fills the output range
      - An offset of 0.40 uA (1 sigma) per inverter adds up to 2.4 uA
@@ -276,8 +286,13 @@ Plan review findings
      - Fault runs counted in the budget. The register-file rate is measured on
        the real extracted deck, and its decks get their own cheaper setup.
      - CPU minutes per bench and per fault in every closing note
-     - Open, step 3 (register file). The CI time of this step is under `CI
-       time`_.
+     - Covered in part in step 3. On the extracted regfile a 100 ns
+       transient takes 18.3 CPU s per simulated ns with ngspice's defaults
+       and 1.6 s with KLU and a 100 ps largest step, which the register-file
+       decks set themselves (report "Register file", R2). rf_read adds five
+       runs to the sign-off. rf_pattern and its two fault entries come in the
+       next step, which must fit them into the budget. The CI time of this
+       step is under `CI time`_.
    * - DR-17
      - The output common mode follows VCM errors with a gain of about -7
      - 15 units per side take VCM as input against a G_cm of about 2.3 unit
@@ -385,7 +400,13 @@ built, and the fix suggested by the review is one way to meet it.
        table must give their setup and hold times to the rising edge. rf_read
        and rf_pattern must change these inputs just after the rising edge.
      - blocks a requirement
-     - Not built yet, listed in signoff/pending
+     - Covered for rf_read in step 3, rf_pattern comes in the next step.
+       Every input goes into a NOR latch that takes its port clock in its
+       first gates, so it closes one gate after the rising edge and holds
+       while the clock is high (BF-8). rf_read changes every input 0.2 ns
+       after its edge. The sweep of rf_setup_hold gives negative hold times
+       for every input at ss, tt and ff_cold and setup times of at most
+       1.00 ns (report "Setup and hold of the register-file inputs").
    * - SR-3
      - The nibble select has no defined cycle
      - The sequencer sets RADDR and the nibble select together before each
@@ -551,6 +572,53 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
      - Covered in step 2. inl, dnl_nominal and dnl are met in sign-off, at
        most 0.058, 0.078 and 0.207 (3 sigma) LSB (report "Linearity and
        window of mac").
+   * - BF-8
+     - The input latches close too late for inputs that change after the
+       edge
+     - The first extracted regfile had NAND latches enabled through an
+       inverter, a NAND2 and a 4-finger inverter after WCLK. At tt the enable
+       fell 0.56 ns after WCLK rose, but WDATA and WADDR change 0.2 ns after
+       the edge, so the first write took part of the next word, and rf_read
+       read 0x75 for 0xAA (scratch run of the extracted block at tt,
+       2026-12-23). RADDR had the same path.
+     - Every input latch is made of NOR gates that take the port clock in
+       their first gates, so it closes one gate after the rising edge.
+       Buffers carry its outputs, because the NOR pull-ups alone left WADDR1
+       settling 0.73 ns after the next edge at 1.2 V.
+     - blocks a requirement
+     - Covered in step 3. rf_read reads every word right at every corner
+       and at 1.2 V (S1), and every hold time of rf_setup_hold is negative
+       (report "Setup and hold of the register-file inputs").
+   * - BF-9
+     - The write latches open too late to take the next word
+     - With the write wordline held for the whole high phase, the latches
+       could open only after its replica (wbusy) had fallen, 1.19 ns after
+       WCLK fell at tt and 1.58 ns at ss. Of the 1.75 ns low phase that left
+       0.56 ns and 0.17 ns for a latch to take the new word, and rf_read read
+       word 6 wrong at tt and ss (scratch runs of the extracted block,
+       2026-12-23).
+     - The wordline is a pulse. Five NAND2 and inverter stages end it a fixed
+       delay after WCLK rises, each clearing as soon as WCLK falls, so the
+       wordline is off before WCLK falls and the latches open at once. wbusy
+       still keeps them shut while the wordline is on.
+     - blocks a requirement
+     - Covered in step 3. rf_read reads every word right at every corner
+       (S1), and the setup time of the write inputs is at most 1.00 ns at
+       ss.
+   * - BF-10
+     - The read is too slow with routed bitlines
+     - With every column gate in the control rows, each RBL carried 32 to
+       35 fF of wiring, and with four replica delay stages the access was
+       3.9 ns at tt. At ss the enable never opened before RCLK fell (scratch
+       runs of the extracted block, 2026-12-23).
+     - Precharge, keeper and sense sit in a slice under their own column.
+       The sense gate is a NAND2 with its inputs joined, which trips at
+       0.75 V. The predecoders, the enable and the read clock got 4- and
+       8-finger drivers. The replica delay went from four stages to none,
+       since the extracted path alone holds RDATA for 1.6 ns.
+     - blocks a requirement
+     - Covered in step 3. read_access is 3.73 ns at ss and read_hold at
+       least 1.61 ns (S1, report "Register file").
 
 CI time
 -------
