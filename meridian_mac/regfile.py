@@ -112,16 +112,17 @@ def read_clocks(net):
     return previous
 
 
-def read_address(net):
+def port_address(net, port, clocks, predecode_clock):
+    """Input latches and the two 2-to-4 predecoders of one port's address, the low pair gated by a clock."""
     for bit in range(design.RF_ADDRESS_BITS):
-        net.input_latch(f"raddr{bit}", f"RADDR{bit}", ("RCLK",), f"ra{bit}", f"rab{bit}")
+        net.input_latch(f"{port}addr{bit}", f"{port.upper()}ADDR{bit}", clocks, f"{port}a{bit}", f"{port}ab{bit}")
     for value in range(4):
-        low = address((0, 1), value, "ra", "rab")
-        net.add("nand3x2", f"rpre0_{value}_n", *low, "rclkd", f"rpre0_{value}_b")
-        net.add("inv4", f"rpre0_{value}", f"rpre0_{value}_b", f"rpre0_{value}")
-        high = address((2, 3), value, "ra", "rab")
-        net.add("nand2", f"rpre1_{value}_n", *high, f"rpre1_{value}_b")
-        net.add("inv4", f"rpre1_{value}", f"rpre1_{value}_b", f"rpre1_{value}")
+        low = address((0, 1), value, f"{port}a", f"{port}ab")
+        net.add("nand3x2", f"{port}pre0_{value}_n", *low, predecode_clock, f"{port}pre0_{value}_b")
+        net.add("inv4", f"{port}pre0_{value}", f"{port}pre0_{value}_b", f"{port}pre0_{value}")
+        high = address((2, 3), value, f"{port}a", f"{port}ab")
+        net.add("nand2", f"{port}pre1_{value}_n", *high, f"{port}pre1_{value}_b")
+        net.add("inv4", f"{port}pre1_{value}", f"{port}pre1_{value}_b", f"{port}pre1_{value}")
 
 
 def read_columns(net):
@@ -162,18 +163,6 @@ def write_clocks(net):
     net.add("inv4", "wbusy", "wrep_b", "wbusy")
 
 
-def write_address(net):
-    for bit in range(design.RF_ADDRESS_BITS):
-        net.input_latch(f"waddr{bit}", f"WADDR{bit}", ("WCLK", "wbusy"), f"wa{bit}", f"wab{bit}")
-    for value in range(4):
-        low = address((0, 1), value, "wa", "wab")
-        net.add("nand3x2", f"wpre0_{value}_n", *low, "wclke", f"wpre0_{value}_b")
-        net.add("inv4", f"wpre0_{value}", f"wpre0_{value}_b", f"wpre0_{value}")
-        high = address((2, 3), value, "wa", "wab")
-        net.add("nand2", f"wpre1_{value}_n", *high, f"wpre1_{value}_b")
-        net.add("inv4", f"wpre1_{value}", f"wpre1_{value}_b", f"wpre1_{value}")
-
-
 def write_columns(net):
     for bit in range(design.RF_BITS):
         net.input_latch(f"wdata{bit}", f"WDATA{bit}", ("WCLK", "wbusy"), f"wd{bit}", f"wdb{bit}")
@@ -185,10 +174,10 @@ def periphery():
     """Every gate outside the array and its row drivers."""
     net = Netlist()
     replica_in = read_clocks(net)
-    read_address(net)
+    port_address(net, "r", ("RCLK",), "rclkd")
     read_columns(net)
     write_clocks(net)
-    write_address(net)
+    port_address(net, "w", ("WCLK", "wbusy"), "wclke")
     write_columns(net)
     return net.gates, replica_in
 

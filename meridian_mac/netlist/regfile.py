@@ -17,27 +17,25 @@ def inverter(cell, fingers):
         cell.add(sized(design.GATE_PMOS)(d=cell.Y, g=cell.A, s=cell.VDD, b=cell.VDD), name=f"p{finger}")
 
 
-def nand(cell, inputs, fingers=1):
-    # each finger is a whole stack of its own, as drawn; the stacks share no inner node
+def stack_gate(cell, inputs, series, parallel, fingers=1):
+    """A NAND (series NMOS to VSS) or a NOR (series PMOS to VDD). series and parallel are (device, rail,
+    name prefix). Each finger is a whole stack of its own, as drawn; the stacks share no inner node."""
+    (series_mos, series_rail, series_name), (parallel_mos, parallel_rail, parallel_name) = series, parallel
     for finger in range(fingers):
         suffix = str(finger) if fingers > 1 else ""
         top = cell.Y
         for index, pin in enumerate(inputs):
             gate = getattr(cell, pin)
-            bottom = cell.VSS if index == len(inputs) - 1 else cell.add(h.Signal(name=f"stack{index}{suffix}"))
-            cell.add(sized(design.GATE_NMOS)(d=top, g=gate, s=bottom, b=cell.VSS), name=f"n{pin.lower()}{suffix}")
-            cell.add(sized(design.GATE_PMOS)(d=cell.Y, g=gate, s=cell.VDD, b=cell.VDD), name=f"p{pin.lower()}{suffix}")
+            rail = getattr(cell, series_rail)
+            bottom = rail if index == len(inputs) - 1 else cell.add(h.Signal(name=f"stack{index}{suffix}"))
+            cell.add(sized(series_mos)(d=top, g=gate, s=bottom, b=rail), name=f"{series_name}{pin.lower()}{suffix}")
+            other = getattr(cell, parallel_rail)
+            cell.add(sized(parallel_mos)(d=cell.Y, g=gate, s=other, b=other), name=f"{parallel_name}{pin.lower()}{suffix}")
             top = bottom
 
 
-def nor(cell, inputs):
-    top = cell.Y
-    for index, pin in enumerate(inputs):
-        gate = getattr(cell, pin)
-        bottom = cell.VDD if index == len(inputs) - 1 else cell.add(h.Signal(name=f"stack{index}"))
-        cell.add(sized(design.GATE_PMOS)(d=top, g=gate, s=bottom, b=cell.VDD), name=f"p{pin.lower()}")
-        cell.add(sized(design.GATE_NMOS)(d=cell.Y, g=gate, s=cell.VSS, b=cell.VSS), name=f"n{pin.lower()}")
-        top = bottom
+NAND = ((design.GATE_NMOS, "VSS", "n"), (design.GATE_PMOS, "VDD", "p"))
+NOR = ((design.GATE_PMOS, "VDD", "p"), (design.GATE_NMOS, "VSS", "n"))
 
 
 def pull_up(cell, mos):
@@ -51,9 +49,9 @@ def gate(kind):
     if kind.startswith("inv"):
         inverter(cell, regfile.FINGERS[kind])
     elif kind.startswith("nand"):
-        nand(cell, pins[:-1], regfile.FINGERS[kind])
+        stack_gate(cell, pins[:-1], *NAND, regfile.FINGERS[kind])
     elif kind.startswith("nor"):
-        nor(cell, pins[:-1])
+        stack_gate(cell, pins[:-1], *NOR)
     elif kind == "precharge":
         pull_up(cell, design.PRECHARGE_PMOS)
     elif kind == "keeper":
