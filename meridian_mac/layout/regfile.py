@@ -8,8 +8,6 @@ PITCH = 0.46
 EDGE = 4 * PITCH  # supply straps at each side
 STRAP = 2 * PITCH  # between a wordline driver and the array
 SUPPLY_STRAP = 0.6  # met2
-SLICES = True  # precharge, keeper and sense sit under their own column
-FILL = 1.0  # of a periphery row's width; every control row has an empty channel above it
 PAD = 0.32
 
 
@@ -132,21 +130,20 @@ def groups(gate_list):
     return [run for _, run in runs]
 
 
-def fill(gate_list, width, fraction=1.0):
-    """Gates in their order, in rows of at most width x fraction, a group split only where it alone is
+def fill(gate_list, width):
+    """Gates in their order, in rows of at most width, a group split only where it alone is
     wider than that. Every other row runs backwards, so one row's end sits over the next one's start."""
-    limit = width * fraction
     rows, current, used = [], [], 0.0
     for run in groups(gate_list):
         size = sum(gates.WIDTH[gate.kind] for gate in run)
-        if current and used + size > limit + 1e-6:
+        if current and used + size > width + 1e-6:
             rows.append(current)
             current, used = [], 0.0
         for gate in run:
             step = gates.WIDTH[gate.kind]
             if step > width + 1e-6:
                 raise ValueError(f"{gate.name} ({step} um) is wider than its {width} um row")
-            if current and used + step > max(limit, step) + 1e-6:
+            if current and used + step > width + 1e-6:
                 rows.append(current)
                 current, used = [], 0.0
             current.append(gate)
@@ -174,7 +171,7 @@ def port_gates(write):
     for gate in everything:
         if gate.name.startswith(WRITE_PREFIXES) != write:
             continue
-        column = column_of(gate) if SLICES else None
+        column = column_of(gate)
         if column is None:
             control.append(gate)
         else:
@@ -194,7 +191,7 @@ def periphery(plan, write, width):
     """Control rows away from the array and column slices, each as wide as a bitcell, beside it. The
     read port sits below the array, the write port above it. Returns the rows used."""
     control, slices = port_gates(write)
-    control_rows = fill(control, snap(width - 2 * EDGE), FILL)
+    control_rows = fill(control, snap(width - 2 * EDGE))
     slice_rows = {column: fill(sorted(gate_list, key=slice_key), bitcell.WIDTH)
                   for column, gate_list in slices.items()}
     depth = max((len(rows) for rows in slice_rows.values()), default=0)
@@ -224,11 +221,6 @@ def periphery(plan, write, width):
             plan.new_channel()
         for level in range(depth):
             slice_row(plan.new_row(), depth - 1 - level)
-
-
-def read_rows():
-    return len(fill(port_gates(False)[0], snap(total_width() - 2 * EDGE), FILL)) + max(
-        len(fill(sorted(gates_, key=slice_key), bitcell.WIDTH)) for gates_ in port_gates(False)[1].values())
 
 
 def array_rows(plan):

@@ -60,7 +60,7 @@ def span(values):
     return min(values), max(values)
 
 
-def choose_columns(nets, bands, edges, left, right, reserved=(), anchors=None):
+def choose_columns(nets, bands, edges, left, right, anchors=None):
     """One met4 x for each net that touches several bands or the bottom edge, nearest its anchor or the
     median of its terminals."""
     anchors = anchors or {}
@@ -74,7 +74,7 @@ def choose_columns(nets, bands, edges, left, right, reserved=(), anchors=None):
             wanted[net] = (low, high, sorted(terminal.x for terminal in terminals))
 
     slots = [snap(left + index * COLUMN_PITCH) for index in range(int((right - left) // COLUMN_PITCH) + 1)]
-    taken = {slot: list(reserved_span) for slot, reserved_span in reserved}
+    taken = {}
     columns = {}
     for net, (low, high, xs) in sorted(wanted.items(), key=lambda item: item[1][0] - item[1][1]):
         centre = anchors.get(net, xs[len(xs) // 2])
@@ -118,7 +118,7 @@ def check_stubs(terminals):
                                  f"{second.x} are closer than {STUB_PITCH} um")
 
 
-def route(terminals, bands, edges=None, left=0.0, right=None, reserved=(), anchors=None):
+def route(terminals, bands, edges=None, left=0.0, right=None, anchors=None):
     """Tracks, stubs and columns for every net of terminals. edges gives the y at which a net leaves the
     block on its column. Terminals of kind "rail" are stubbed straight to their rail and take no track."""
     edges = edges or {}
@@ -137,7 +137,7 @@ def route(terminals, bands, edges=None, left=0.0, right=None, reserved=(), ancho
             raise RouteError(f"net {net} has a single terminal")
 
     right = right if right is not None else max(terminal.x for terminal in terminals)
-    result.columns = choose_columns(nets, bands, edges, left, right, reserved, anchors)
+    result.columns = choose_columns(nets, bands, edges, left, right, anchors)
     result.edges = dict(edges)
 
     for index, band in (bands.items() if isinstance(bands, dict) else enumerate(bands)):
