@@ -665,3 +665,17 @@ number of cores).
        ``env -i HOME= PATH=/usr/bin:... bash .ci/run`` on a fresh clone took
        14.5 min wall on 8 cores (0a239e7) and 39.7 min held to 2 cores by
        taskset (8454728), both with an empty HOME, on 2026-12-23.
+   * - 3, regfile and rf_read
+     - 19.8 (8 cores)
+     - 97.6
+     - ``env -i HOME= PATH=/usr/bin:... bash .ci/run`` on a fresh clone of
+       d26eb59 took 1,185 s wall on 8 cores with an empty HOME
+       (2026-12-23), 612 tests and SIGNOFF OPEN; other simulations shared
+       the machine for part of it. ``make`` (S1 of the report "Register
+       file") took 21.1 min wall and 97.6 CPU min, also on a shared machine.
+       Summed run times in that CI run: mac_inl 37.0 min over 54 runs,
+       mac_window 18.3 over 44, mac_gain 10.2 over 45, rf_read 9.2 over 5,
+       the dropped-MSB entries 12.6 over 16 and the gm3 entry 1.7. One
+       rf_read run takes about 130 CPU s alone, so rf_read adds about 11 CPU
+       min to the 57.7 of step 2, and the 2-core estimate of the sign-off run
+       is about 35 min. No 2-core run was made.

@@ -14,7 +14,7 @@ EDGE_NS = 0.1  # 0 to 100 % of every clock and input edge
 # RF_READ
 # (word, value) in the order they are read. Each is written one cycle before its read, with WCLK and RCLK
 # in phase, so a write overlaps the read of the word before it. The first read only sets a known previous
-# word. Consecutive addresses differ in every bit, and rows 0 and 15 are both read.
+# word. Rows 0 and 15 are both read, and the address changes in every bit three times.
 READS = ((9, 0xAA), (6, 0x55), (15, 0xAA), (0, 0x00), (10, 0x00), (5, 0xFF), (12, 0xFF))
 LAST_RADDR = 0  # after the last read edge, a word of another value, so that RADDR must be held
 LAST_WRITE = (3, 0x00)  # after the last write edge, a write that never gets a clock
@@ -25,7 +25,7 @@ class Read:
     edge_ns: float  # RCLK at 50 %
     word: int
     value: int
-    previous: int  # the word that RDATA holds before this edge, or -1 if unknown
+    previous: int  # the value that RDATA holds before this edge, or -1 if unknown
     judged: bool
 
 

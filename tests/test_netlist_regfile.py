@@ -41,6 +41,10 @@ def test_ports_in_order(netlist):
     assert regfile.PORTS[:3] == ("WCLK", "WE", "WADDR0") and regfile.PORTS[-2:] == ("VDD", "VSS")
 
 
+def test_every_gate_kind_has_a_device_count():
+    assert set(DEVICES) == set(regfile.KINDS)
+
+
 def test_device_count_by_model(devices):
     gates = Counter(gate.kind for gate in regfile.all_gates())
     periphery_n = sum(DEVICES[kind][0] * count for kind, count in gates.items())
@@ -137,3 +141,15 @@ def test_read_column_and_output_latch(devices):
 def test_gate_count_follows_the_replica_delay(devices):
     stages = {name.split(".")[0] for name, _, _, _ in devices if name.startswith("xrep_delay")}
     assert len(stages) == 2 * design.REPLICA_DELAY_STAGES
+
+
+def test_write_input_latch_closes_on_the_port_clock(devices):
+    nor = named(devices, "xwdata5_set.")
+    assert {name: (pins["d"], pins["g"], pins["s"]) for name, (_, pins, _) in nor.items()} == {
+        "xpa": ("wdata5_s", "wdata5_db", "xwdata5_set.stack0"),
+        "xpb": ("xwdata5_set.stack0", "WCLK", "xwdata5_set.stack1"),
+        "xpc": ("xwdata5_set.stack1", "wbusy", "VDD"),
+        "xna": ("wdata5_s", "wdata5_db", "VSS"),
+        "xnb": ("wdata5_s", "WCLK", "VSS"),
+        "xnc": ("wdata5_s", "wbusy", "VSS"),
+    }

@@ -215,6 +215,22 @@ The bench's setup reads 0.3 % above the defaults. Its CPU time is half of
 270 s for ``signoff sim signoff/meridian.toml rf_read --corner tt -j 1``,
 which runs tt at 1.4 V and 1.2 V and extracts the block first.
 
+Weak points
+-----------
+
+- The hold time rests on the wiring. On the schematic netlist, with no
+  wiring, rf_read holds RDATA for only 0.70 ns at ff_cold and ff_hot and
+  reads 1.47 ns at ss (``signoff sim`` with --schematic at each corner,
+  2026-12-23), so the schematic alone would fail read_hold. Nine replica
+  delay stages give 1.34 ns of hold on the schematic, but would take the
+  extracted access at ss past 4 ns. The extracted block is what sign-off
+  judges, and it holds for 1.61 ns. A layout with much shorter wires must
+  get its replica delay back.
+- The replica's predecoder gate takes the read clock on its input nearest the
+  output, while the data predecoders take it on the input nearest VSS. The
+  replica therefore runs a little ahead of the data rows it copies. No read
+  showed an extra transition at any corner, but the margin was not measured.
+
 Setup and hold
 --------------
 
