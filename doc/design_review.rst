@@ -675,7 +675,7 @@ number of cores).
        file") took 21.1 min wall and 97.6 CPU min, also on a shared machine.
        Summed run times in that CI run: mac_inl 37.0 min over 54 runs,
        mac_window 18.3 over 44, mac_gain 10.2 over 45, rf_read 9.2 over 5,
-       the dropped-MSB entries 12.6 over 16 and the gm3 entry 1.7. One
+       the dropped-MSB entries 20.5 over 24 and the gm3 entry 1.7. One
        rf_read run takes about 130 CPU s alone, so rf_read adds about 11 CPU
        min to the 57.7 of step 2, and the 2-core estimate of the sign-off run
        is about 35 min. No 2-core run was made.
