@@ -110,7 +110,7 @@ leaves its row, and a net that joins rows or leaves the block gets one met4
 column. The array's bitlines and wordlines are met2 and met1 inside the
 cells. Ports are labelled on met4 at the edge of their port (read port at
 the bottom, write port at the top), and VDD and VSS on the met2 supply
-straps at both sides. The outline is 32.6 um by 245 um, or 7,992 um2.
+straps at both sides. The outline is 32.1 um by 249.0 um (with the nwell overhang), or 7,992 um2.
 
 Read timing
 -----------
