@@ -69,14 +69,14 @@ def test_committed_cases_match_their_generator(name):
 
 
 def test_complete_run(tmp_path, capsys):
-    code, output = run(tmp_path, case("complete.log"), capsys)
+    code, output = run(tmp_path, case("complete.txt"), capsys)
     assert code == 0
     for name, limit in generate.LIMITS_PS.items():
         assert f"{name}_ns = {limit / 1000:.10g}\n" in output.out
 
 
 def test_boundary_found_stepping_down_and_up():
-    sweeps = read_sweeps(case("complete.log"))
+    sweeps = read_sweeps(case("complete.txt"))
     assert [point.offset_ps for point in sweeps["raddr_setup"]][:3] == [500, 480, 460]  # started failing at 300
     assert boundary_ps("raddr_setup", sweeps["raddr_setup"]) == 440
     assert boundary_ps("waddr_hold", sweeps["waddr_hold"]) == -60  # started passing at 300
@@ -84,9 +84,9 @@ def test_boundary_found_stepping_down_and_up():
 
 # LIMITS OF THE SWEEP
 @pytest.mark.parametrize("name, message", [
-    ("past_safe_end.log", r"we_setup: fails at every offset up to 1500 ps"),
-    ("past_unsafe_end.log", r"wdata_hold: passes at every offset down to -1500 ps"),
-    ("coarse_only.log", r"waddr_hold: passes at -20 ps and fails at -100 ps"),
+    ("past_safe_end.txt", r"we_setup: fails at every offset up to 1500 ps"),
+    ("past_unsafe_end.txt", r"wdata_hold: passes at every offset down to -1500 ps"),
+    ("coarse_only.txt", r"waddr_hold: passes at -20 ps and fails at -100 ps"),
 ])
 def test_no_figure_without_a_boundary(tmp_path, capsys, name, message):
     code, output = run(tmp_path, case(name), capsys)
@@ -106,17 +106,17 @@ def test_resolution_limit_of_25_ps(last_pass, figure):
 
 
 # WORST BIT
-@pytest.mark.parametrize("name", ["worst_bit_first.log", "worst_bit_last.log"])
+@pytest.mark.parametrize("name", ["worst_bit_first.txt", "worst_bit_last.txt"])
 def test_worst_bit_decides(name):
     assert figures(case(name))["raddr_hold_ns"] == pytest.approx(0.18)
 
 
 # MISSING OR GARBLED
 @pytest.mark.parametrize("name, message", [
-    ("missing_sweep.log", "no results for wdata_setup"),
-    ("short_line.log", "is not 'sweep NAME OFFSET"),
-    ("verdict_mismatch.log", "says pass with wrong bits 0 0 0 1"),
-    ("empty.log", "no results for raddr_setup"),
+    ("missing_sweep.txt", "no results for wdata_setup"),
+    ("short_line.txt", "is not 'sweep NAME OFFSET"),
+    ("verdict_mismatch.txt", "says pass with wrong bits 0 0 0 1"),
+    ("empty.txt", "no results for raddr_setup"),
 ])
 def test_missing_or_garbled_results_fail(tmp_path, capsys, name, message):
     code, output = run(tmp_path, case(name), capsys)
@@ -126,7 +126,7 @@ def test_missing_or_garbled_results_fail(tmp_path, capsys, name, message):
 
 
 def test_an_offset_run_twice_fails():
-    text = case("complete.log") + "sweep we_setup 240 fail 0 0 1 0 0 0 0 0\n"
+    text = case("complete.txt") + "sweep we_setup 240 fail 0 0 1 0 0 0 0 0\n"
     with pytest.raises(SetupHoldError, match="we_setup is run at 240 ps a second time"):
         figures(text)
 

@@ -18,7 +18,7 @@ CHATTER = [
     "No. of Data Rows : 213",
 ]
 
-# least passing offset of every bit, in ps; the search of complete.log starts below the boundary of
+# least passing offset of every bit, in ps; the search of complete.txt starts below the boundary of
 # raddr_setup and we_hold, so these two step up
 LIMITS_PS = {
     "raddr_setup": 440, "raddr_hold": 120, "we_setup": 260, "we_hold": 320,
@@ -62,7 +62,8 @@ def sweep_lines(name, limits, start=START_PS):
 def log(limits=None, skip=(), replace=None):
     """A run.log of the bench, every bit of a sweep failing below the same offset unless limits gives
     one for each bit; replace maps a line to the line written in its place."""
-    lines = ["Note: Compatibility modes selected: hs a", "Circuit: * run at tt, 1.4 v, 27 c"]
+    lines = ["* Written by python3 tests/cases/setup_hold/generate.py, in the form of the bench's run.log.",
+             "Note: Compatibility modes selected: hs a", "Circuit: * run at tt, 1.4 v, 27 c"]
     for name in SWEEPS:
         if name in skip:
             continue
@@ -78,18 +79,18 @@ def cases():
     worst_last = [120] * RF_BITS
     worst_last[1], worst_last[6] = 130, 180
     return {
-        "complete.log": log(),
-        "past_safe_end.log": log({"we_setup": [1600] * RF_BITS}),
-        "past_unsafe_end.log": log({"wdata_hold": [-1600] * RF_BITS}),
-        "worst_bit_first.log": log({"raddr_hold": worst_first}),
-        "worst_bit_last.log": log({"raddr_hold": worst_last}),
-        "coarse_only.log": log(replace={"sweep waddr_hold -40 pass 0 0 0 0 0 0 0 0": "",
+        "complete.txt": log(),
+        "past_safe_end.txt": log({"we_setup": [1600] * RF_BITS}),
+        "past_unsafe_end.txt": log({"wdata_hold": [-1600] * RF_BITS}),
+        "worst_bit_first.txt": log({"raddr_hold": worst_first}),
+        "worst_bit_last.txt": log({"raddr_hold": worst_last}),
+        "coarse_only.txt": log(replace={"sweep waddr_hold -40 pass 0 0 0 0 0 0 0 0": "",
                                         "sweep waddr_hold -60 pass 0 0 0 0 0 0 0 0": "",
                                         "sweep waddr_hold -80 fail 1 1 1 1 1 1 1 1": ""}),
-        "missing_sweep.log": log(skip={"wdata_setup"}),
-        "short_line.log": log(replace={"sweep we_hold 300 fail 1 1 1 1 1 1 1 1": "sweep we_hold 300 fail 1 1 1 1 1 1 1"}),
-        "verdict_mismatch.log": log(replace={"sweep wdata_hold 100 pass 0 0 0 0 0 0 0 0": "sweep wdata_hold 100 pass 0 0 0 1 0 0 0 0"}),
-        "empty.log": "",
+        "missing_sweep.txt": log(skip={"wdata_setup"}),
+        "short_line.txt": log(replace={"sweep we_hold 300 fail 1 1 1 1 1 1 1 1": "sweep we_hold 300 fail 1 1 1 1 1 1 1"}),
+        "verdict_mismatch.txt": log(replace={"sweep wdata_hold 100 pass 0 0 0 0 0 0 0 0": "sweep wdata_hold 100 pass 0 0 0 1 0 0 0 0"}),
+        "empty.txt": "",
     }
 
 
