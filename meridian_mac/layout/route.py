@@ -165,10 +165,9 @@ def route(terminals, bands, edges=None, left=0.0, right=None, anchors=None):
             result.stubs.append((terminal.net, terminal.x, *span((terminal.y, y)), [("via", terminal.y), ("via2", y)]))
         else:
             result.stubs.append((terminal.net, terminal.x, y, y, [("via2", y)]))
-    for net, (x, low, high) in result.columns.items():
-        for (name, band), (y, _, _) in result.tracks.items():
-            if name == net:
-                result.vias3.append((net, x, y))
+    for (net, band), (y, _, _) in result.tracks.items():
+        if net in result.columns:
+            result.vias3.append((net, result.columns[net][0], y))
     return result
 
 
@@ -180,9 +179,11 @@ def draw(view, result):
         for cut, y in cuts:
             size = VIA if cut == "via" else VIA2
             view.centred(cut, x, y, size, size)
-    for net, (x, low, high) in result.columns.items():
-        ys = [y for name, _, y in result.vias3 if name == net]
-        low, high = min(ys) - TRACK_END, max(ys) + TRACK_END
+    heights = {}
+    for net, _, y in result.vias3:
+        heights.setdefault(net, []).append(y)
+    for net, (x, _, _) in result.columns.items():
+        low, high = min(heights[net]) - TRACK_END, max(heights[net]) + TRACK_END
         if net in result.edges:
             low, high = min(low, result.edges[net]), max(high, result.edges[net])
         view.rect("met4", x - COLUMN / 2, low, x + COLUMN / 2, high)
