@@ -1,4 +1,4 @@
-* Written by python3 -m meridian_mac.stimulus mac_window; the schedule is in meridian_mac/stimulus.py.
+* Written by python3 -m meridian_mac.bench.stimulus mac_window; the schedule is in meridian_mac/bench/stimulus.py.
 * 52 sub-intervals of 6.25 ns: the run, RST and B[3:0].
 .tran 0.25n 325n
 vrst rst 0 pwl(

@@ -1,4 +1,4 @@
-* Written by python3 -m meridian_mac.rf_stimulus; the schedule is in meridian_mac/rf_stimulus.py.
+* Written by python3 -m meridian_mac.bench.rf_stimulus; the schedule is in meridian_mac/bench/rf_stimulus.py.
 * 7 writes and 7 reads in cycles of 6.25 ns, 51.75 ns in all.
 * CLOCKS
 vwclk wclk 0 pwl(

@@ -66,7 +66,7 @@ Plan review findings
        code, and the crossing runs
      - Covered at the four corners on the extracted mac in step 2. mac_gain
        measures every code at -40 °C, the corner's temperature and 85 °C,
-       and meridian_mac.trim keeps a code only if G_dm is at least 10 % of
+       and meridian_mac.bench.trim keeps a code only if G_dm is at least 10 % of
        gm2 at all three. At ff, code 1 (31.98 dB at 85 °C) has 0.068 of gm2
        at -40 °C and is refused, and code 2 is kept with G_dm of 7.93 uS at
        -40 °C and 20.52 uS at 85 °C (report "Trim choice and gain of mac",
@@ -113,7 +113,7 @@ Plan review findings
      - mac_gain and unit tests of the code selection (both orders, negative
        G, garbled output)
      - Covered in step 2. mac_gain writes G_dm and G_cm of every code at
-       each temperature, meridian_mac.trim takes gm2 = (G_cm - G_dm) / 2
+       each temperature, meridian_mac.bench.trim takes gm2 = (G_cm - G_dm) / 2
        there and gives a gain in dB only where G_dm > 0, so no logarithm is
        taken in ngspice. tests/test_trim.py holds margins 0.1 % inside and
        outside 10 % at each temperature, unequal gains in both orders, a

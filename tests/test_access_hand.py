@@ -5,7 +5,7 @@ from collections import Counter
 import pytest
 
 from conftest import ROOT
-from meridian_mac.measure import read_file
+from meridian_mac.bench.files import read_file
 from sim import simulate
 
 CHARACTERISATION = "signoff/characterisation.toml"

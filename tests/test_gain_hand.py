@@ -3,8 +3,8 @@ import math
 import pytest
 
 from meridian_mac import design
-from meridian_mac.measure import read_file
-from meridian_mac.trim import choose, read_table
+from meridian_mac.bench.files import read_file
+from meridian_mac.bench.trim import choose, read_table
 from sim import simulate
 
 CHARACTERISATION = "signoff/characterisation.toml"

@@ -4,10 +4,10 @@ import pytest
 
 from conftest import ROOT
 from meridian_mac.design import code_value, tap_values
-from meridian_mac.measure import (
+from meridian_mac.bench.measure import (
     MeasureError, boundary_names, dynamic_errors, inl_figures, main, read_boundaries, window_figures,
 )
-from meridian_mac.stimulus import SUB_INTERVAL_NS, inl_schedule, main as write_stimulus, value_code, window_schedule
+from meridian_mac.bench.stimulus import SUB_INTERVAL_NS, inl_schedule, main as write_stimulus, value_code, window_schedule
 
 SCHEDULE = inl_schedule()
 G_DM_US, C_DM_PF = 8.0, 5.0

@@ -2,7 +2,8 @@ import pytest
 
 from conftest import CASES as ALL_CASES
 from meridian_mac.design import code_value
-from meridian_mac.measure import MeasureError, endpoint_linearity, main, read_file, read_values, row_linearity
+from meridian_mac.bench.files import MeasureError, read_file, read_values
+from meridian_mac.bench.measure import endpoint_linearity, main, row_linearity
 
 CASES = ALL_CASES / "measure"
 

@@ -5,8 +5,8 @@ import pytest
 
 from conftest import CASES, ROOT
 from cases.readout import generate
-from meridian_mac import rf_stimulus
-from meridian_mac.readout import ReadoutError, crossings, main, parse_waveform, read_waveform, rf_read
+from meridian_mac.bench import rf_stimulus
+from meridian_mac.bench.readout import ReadoutError, crossings, main, parse_waveform, read_waveform, rf_read
 
 READOUT_CASES = CASES / "readout"
 

@@ -4,8 +4,8 @@ import pytest
 
 from conftest import CASES, ROOT
 from cases.setup_hold import generate
-from meridian_mac import setup_hold
-from meridian_mac.setup_hold import Point, SetupHoldError, boundary_ps, expected, figures, main, read_sweeps
+from meridian_mac.bench import setup_hold
+from meridian_mac.bench.setup_hold import Point, SetupHoldError, boundary_ps, expected, figures, main, read_sweeps
 
 SETUP_HOLD_CASES = CASES / "setup_hold"
 

@@ -3,8 +3,8 @@ import math
 import pytest
 
 from conftest import CASES
-from meridian_mac.measure import MeasureError
-from meridian_mac.trim import STABLE_MARGIN, TEMPERATURES, TrimError, choose, main, read_table, table_names
+from meridian_mac.bench.files import MeasureError
+from meridian_mac.bench.trim import STABLE_MARGIN, TEMPERATURES, TrimError, choose, main, read_table, table_names
 
 GM2 = 30.0
 GM13 = 460.0

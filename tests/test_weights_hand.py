@@ -1,7 +1,7 @@
 import pytest
 
 from meridian_mac import design
-from meridian_mac.measure import read_file
+from meridian_mac.bench.files import read_file
 from sim import simulate
 
 MSB_UNITS = design.units(design.BITS - 1)

@@ -1,4 +1,4 @@
-* Written by python3 -m meridian_mac.stimulus mac_inl --step 0.05; the schedule is in meridian_mac/stimulus.py.
+* Written by python3 -m meridian_mac.bench.stimulus mac_inl --step 0.05; the schedule is in meridian_mac/bench/stimulus.py.
 * 67 sub-intervals of 6.25 ns: the run, RST and B[3:0].
 .tran 0.05n 418.75n
 vrst rst 0 pwl(

@@ -119,7 +119,7 @@ rf_read writes seven words, each one cycle before its read, and then reads
 0xAA, 0x55, 0xAA, 0x00, 0x00, 0xFF and 0xFF from words 9, 6, 15, 0, 10, 5
 and 12. The first read only sets a known previous word. Every input changes
 0.2 ns after its clock's rising edge, and each RDATA is loaded with 5 fF.
-``python3 -m meridian_mac.readout`` finds every 50 % crossing of RDATA,
+``python3 -m meridian_mac.bench.readout`` finds every 50 % crossing of RDATA,
 checks the value each read settles on, and prints access_ns (RCLK at 50 % to
 the last bit at 50 %), hold_ns (RCLK at 50 % to the first bit that moves) and
 extra_transitions.

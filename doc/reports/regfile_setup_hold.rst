@@ -26,7 +26,7 @@ Bench
 -----
 
 The deck benches/study/rf_setup_hold.sp is written by
-``python3 -m meridian_mac.setup_hold deck benches/study/rf_setup_hold.sp``,
+``python3 -m meridian_mac.bench.setup_hold deck benches/study/rf_setup_hold.sp``,
 and tests/test_setup_hold.py holds the committed deck to it. RCLK and WCLK
 rise together at 2.0 ns and 8.25 ns, are high for 4.5 ns and have 0.1 ns
 edges. The run stops at 13.5 ns, with ``.options klu`` and
@@ -108,7 +108,7 @@ at the first fail. For every offset the deck prints a line such as::
 with the number of wrong samples of each data bit, in Q and RDATA, over both
 edges. Any wrong sample fails the offset, so the worst bit decides.
 
-After the run, ``python3 -m meridian_mac.setup_hold figures "$SIGNOFF_DIR"``
+After the run, ``python3 -m meridian_mac.bench.setup_hold figures "$SIGNOFF_DIR"``
 reads these lines from run.log and prints raddr_setup_ns, raddr_hold_ns,
 we_setup_ns, we_hold_ns, waddr_setup_ns, waddr_hold_ns, wdata_setup_ns and
 wdata_hold_ns. Each figure is the least offset that passed while every larger

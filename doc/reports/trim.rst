@@ -50,7 +50,7 @@ operating point and reads:
 
 G_dm and G_cm are the real parts at 1 Hz, so the capacitors add nothing to
 them, and gm2 = (G_cm - G_dm) / 2. Everything goes into gain_table.txt in the
-run's folder. After each run, ``python3 -m meridian_mac.trim`` reads the table
+run's folder. After each run, ``python3 -m meridian_mac.bench.trim`` reads the table
 and keeps the code with the highest gain gm13 / G_dm at the corner's
 temperature among the codes whose G_dm is at least 10 % of gm2 at all three
 temperatures. It prints trim_code, gain_db, g_dm_us, g_cm_us and idd_ua for
@@ -133,7 +133,7 @@ the first tap of a 150 ns window keeps exp(-150 / 247) = 0.54 of its charge.
 Every code at each corner
 -------------------------
 
-The tables below were printed by ``python3 -m meridian_mac.trim --rst`` from
+The tables below were printed by ``python3 -m meridian_mac.bench.trim --rst`` from
 the table of each corner in R1. The gain and tau are given only where G_dm at
 the corner's temperature is positive, and the idd column is at the corner's
 temperature. "Least G_dm / gm2" is taken over the three temperatures.
@@ -641,7 +641,7 @@ and 26, at 0.095 and 0.092 of gm2), which still have a positive G_dm and at
 least 36.95 dB. The search moves them to code 4. The calibration
 routine must therefore search each tile rather than apply one code per
 corner; its row stays in signoff/pending with that reason. These figures
-come from ``python3 -m meridian_mac.trim --code K`` on each sample's table.
+come from ``python3 -m meridian_mac.bench.trim --code K`` on each sample's table.
 
 Fault gm3_equals_gm2
 --------------------

@@ -17,14 +17,14 @@ Benches
 -------
 
 Both benches first run the trim search of mac_gain (benches/trim_search.ngs)
-and take the code that ``python3 -m meridian_mac.trim`` chooses, so each
+and take the code that ``python3 -m meridian_mac.bench.trim`` chooses, so each
 corner, supply and mismatch sample integrates at its own trim code. The deck
 then opens the source that held the outputs together, applies 50 mV
 differential around VCM and runs the transient. RST and B[3:0] are PWL
-sources written by ``python3 -m meridian_mac.stimulus`` with 0.1 ns edges on
+sources written by ``python3 -m meridian_mac.bench.stimulus`` with 0.1 ns edges on
 the 6.25 ns grid. The transient takes steps of at most 0.25 ns at reltol
 1e-3. The differential output at every boundary goes to boundaries.txt, and
-``python3 -m meridian_mac.measure`` works out the figures after the run.
+``python3 -m meridian_mac.bench.measure`` works out the figures after the run.
 
 mac_inl resets for two sub-intervals, then integrates each of the 16 codes for
 12.5 ns after a 6.25 ns reset. The codes run in the value order 13, -2, 12,

@@ -6,8 +6,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from meridian_mac.design import RF_BITS  # noqa: E402
-from meridian_mac.readout import COLUMNS  # noqa: E402
-from meridian_mac.rf_stimulus import EDGE_NS, HIGH_NS, end_ns, reads  # noqa: E402
+from meridian_mac.bench.readout import COLUMNS  # noqa: E402
+from meridian_mac.bench.rf_stimulus import EDGE_NS, HIGH_NS, end_ns, reads  # noqa: E402
 
 VDD = 1.4
 DELAY_NS = 1.5  # every bit that changes, unless a case says otherwise

@@ -6,7 +6,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from meridian_mac.design import RF_BITS  # noqa: E402
-from meridian_mac.setup_hold import COARSE_PS, FINE_PS, OFFSET_RANGE_PS, SWEEPS  # noqa: E402
+from meridian_mac.bench.setup_hold import COARSE_PS, FINE_PS, OFFSET_RANGE_PS, SWEEPS  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 START_PS = 300

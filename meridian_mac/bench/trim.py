@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from meridian_mac.bench.files import MeasureError, read_file
 from meridian_mac.design import TRIM_BITS
-from meridian_mac.measure import MeasureError, read_file
 
 STABLE_MARGIN = 0.10
 TEMPERATURES = ("cold", "corner", "hot")
@@ -160,7 +160,7 @@ def figures(code):
 
 # POST STEP
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.trim")
+    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.trim")
     parser.add_argument("table", help="the table that mac_gain writes")
     output = parser.add_mutually_exclusive_group()
     output.add_argument("--rst", action="store_true", help="print every code as an RST table instead of the figures")

@@ -128,7 +128,7 @@ SCHEDULES = {"mac_inl": inl_schedule, "mac_window": window_schedule}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.stimulus")
+    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.stimulus")
     parser.add_argument("bench", choices=sorted(SCHEDULES))
     parser.add_argument("path", help="the include file to write")
     parser.add_argument("--step", type=float, default=TIME_STEP_NS, help="largest step of the transient in ns")
@@ -136,7 +136,7 @@ def main(argv=None):
     schedule = SCHEDULES[args.bench]()
     options = "" if args.step == TIME_STEP_NS else f" --step {args.step:g}"
     header = [
-        f"* Written by python3 -m meridian_mac.stimulus {args.bench}{options}; the schedule is in meridian_mac/stimulus.py.",
+        f"* Written by python3 -m meridian_mac.bench.stimulus {args.bench}{options}; the schedule is in meridian_mac/bench/stimulus.py.",
         f"* {len(schedule.steps)} sub-intervals of {SUB_INTERVAL_NS} ns: the run, RST and B[3:0].",
     ]
     Path(args.path).write_text("\n".join(header + stimulus(schedule, args.step)) + "\n")

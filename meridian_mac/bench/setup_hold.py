@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from meridian_mac.bench.rf_stimulus import CYCLE_NS, EDGE_NS, HIGH_NS
 from meridian_mac.design import RF_ADDRESS_BITS, RF_BITS, RF_WORDS
-from meridian_mac.rf_stimulus import CYCLE_NS, EDGE_NS, HIGH_NS
 
 EDGES_NS = (2.0, 2.0 + CYCLE_NS)  # RCLK and WCLK rise together, both judged
 QUIET_PS = 2500  # a bus not under test changes this long after each edge, while its latches are closed
@@ -278,7 +278,7 @@ def deck():
     check_schedule()
     lines = [
         "rf_setup_hold: setup and hold of RADDR to RCLK and of WE, WADDR and WDATA to WCLK on regfile",
-        "* Written by python3 -m meridian_mac.setup_hold deck; the schedule is in meridian_mac/setup_hold.py.",
+        "* Written by python3 -m meridian_mac.bench.setup_hold deck; the schedule is in meridian_mac/bench/setup_hold.py.",
         "",
     ]
     return "\n".join(lines + netlist_lines() + [""] + control_lines() + [".end"]) + "\n"
@@ -345,7 +345,7 @@ def figures(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.setup_hold")
+    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.setup_hold")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("deck", help="write the bench").add_argument("path")
     commands.add_parser("figures", help="setup and hold from a run").add_argument("folder", help="the run's folder")

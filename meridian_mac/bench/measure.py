@@ -1,57 +1,12 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
+from meridian_mac.bench.files import MeasureError, read_file
+from meridian_mac.bench.stimulus import INL_SUB_INTERVALS, SUB_INTERVAL_NS, inl_schedule, window_schedule
+from meridian_mac.bench.trim import choose, read_table
 from meridian_mac.design import BITS, code_value, tap_values
-from meridian_mac.stimulus import INL_SUB_INTERVALS, SUB_INTERVAL_NS, inl_schedule, window_schedule
-
-LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-class MeasureError(ValueError):
-    pass
-
-
-# BENCH OUTPUT
-def read_values(text, names, every_line=False):
-    """Take the lines "name = number" for the given names.
-
-    With every_line, as for a file that a deck wrote for us, any other line
-    except a blank one is an error. Otherwise, as for an ngspice log, other
-    lines are passed over.
-    """
-    wanted = [name.lower() for name in names]
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = LINE.match(line)
-        if not every_line and not (match and match[1].lower() in wanted):
-            continue
-        if not match:
-            raise MeasureError(f"line {number} is not 'name = number': {line.strip()!r}")
-        name, word = match[1].lower(), match[2]
-        if name not in wanted:
-            raise MeasureError(f"line {number} gives {name}, which is not expected here")
-        if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
-            raise MeasureError(f"line {number}: {name} = {word!r} is not a finite number")
-        if name in found:
-            raise MeasureError(f"line {number}: {name} is given a second time")
-        found[name] = float(word)
-    if missing := [name for name in wanted if name not in found]:
-        raise MeasureError(f"no value for {', '.join(missing)}")
-    return {name: found[name] for name in wanted}
-
-
-def read_file(path, names, every_line=False):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"can't read the file ({error.strerror})") from None
-    return read_values(text, names, every_line)
 
 
 # LINEARITY
@@ -121,8 +76,6 @@ def inl_figures(volts, schedule, g_dm_us, c_dm_pf):
 
 def read_run(folder, schedule):
     """The trim code that the run chose, from its trim table, and its output at every boundary."""
-    from meridian_mac.trim import choose, read_table  # trim imports this module
-
     code, volts = read_boundaries(Path(folder) / "boundaries.txt", schedule)
     chosen = choose(read_table(Path(folder) / "gain_table.txt"))
     if chosen.code != code:
@@ -167,7 +120,7 @@ def mac_window(folder):
 
 # POST STEP
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.measure")
+    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.measure")
     benches = parser.add_subparsers(dest="bench", required=True)
     benches.add_parser("gm_weights", help="INL and DNL of the row").add_argument("codes", help="the code currents that gm_weights writes")
     benches.add_parser("mac_inl", help="INL, DNL and dynamic error of mac").add_argument("folder", help="the run's folder")

@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from meridian_mac.bench.rf_stimulus import CYCLE_NS, end_ns, reads
 from meridian_mac.design import RF_BITS
-from meridian_mac.rf_stimulus import CYCLE_NS, end_ns, reads
 
 COLUMNS = ("time", "v(rclk)") + tuple(f"v(rdata{bit})" for bit in range(RF_BITS))
 EDGE_TOLERANCE_NS = 0.05  # RCLK edges found in the file against the schedule's
@@ -135,7 +135,7 @@ BENCHES = {"rf_read": ("rdata.txt", rf_read)}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.readout")
+    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.readout")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", help="the run's folder")
     args = parser.parse_args(argv)

@@ -113,11 +113,11 @@ def stimulus():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.rf_stimulus")
+    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.rf_stimulus")
     parser.add_argument("path", help="the include file to write")
     args = parser.parse_args(argv)
     header = [
-        "* Written by python3 -m meridian_mac.rf_stimulus; the schedule is in meridian_mac/rf_stimulus.py.",
+        "* Written by python3 -m meridian_mac.bench.rf_stimulus; the schedule is in meridian_mac/bench/rf_stimulus.py.",
         f"* {len(READS)} writes and {len(READS)} reads in cycles of {CYCLE_NS} ns, {end_ns():g} ns in all.",
     ]
     Path(args.path).write_text("\n".join(header + stimulus()) + "\n")

@@ -1,0 +1,48 @@
+import math
+import re
+from pathlib import Path
+
+LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_values(text, names, every_line=False):
+    """Take the lines "name = number" for the given names.
+
+    With every_line, as for a file that a deck wrote for us, any other line
+    except a blank one is an error. Otherwise, as for an ngspice log, other
+    lines are passed over.
+    """
+    wanted = [name.lower() for name in names]
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not every_line and not (match and match[1].lower() in wanted):
+            continue
+        if not match:
+            raise MeasureError(f"line {number} is not 'name = number': {line.strip()!r}")
+        name, word = match[1].lower(), match[2]
+        if name not in wanted:
+            raise MeasureError(f"line {number} gives {name}, which is not expected here")
+        if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+            raise MeasureError(f"line {number}: {name} = {word!r} is not a finite number")
+        if name in found:
+            raise MeasureError(f"line {number}: {name} is given a second time")
+        found[name] = float(word)
+    if missing := [name for name in wanted if name not in found]:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return {name: found[name] for name in wanted}
+
+
+def read_file(path, names, every_line=False):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"can't read the file ({error.strerror})") from None
+    return read_values(text, names, every_line)

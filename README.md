@@ -49,9 +49,9 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 | `meridian_mac/design.py` | sizes and counts, read by both generators |
 | `meridian_mac/netlist/` | Hdl21 generators |
 | `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates) and the block generators |
-| `meridian_mac/measure.py` | reading of bench output; INL, DNL, dynamic error, window gain and reset residue |
-| `meridian_mac/stimulus.py` | the RST and B[3:0] schedules of mac_inl and mac_window, written to `benches/*_stimulus.inc` |
-| `meridian_mac/trim.py` | the trim-code choice from mac_gain's table, run after each mac_gain run |
+| `meridian_mac/bench/measure.py` | reading of bench output; INL, DNL, dynamic error, window gain and reset residue |
+| `meridian_mac/bench/stimulus.py` | the RST and B[3:0] schedules of mac_inl and mac_window, written to `benches/*_stimulus.inc` |
+| `meridian_mac/bench/trim.py` | the trim-code choice from mac_gain's table, run after each mac_gain run |
 | `benches/` | ngspice decks for sign-off and characterisation |
 | `signoff/` | configuration, limits and the pending list; `characterisation.toml` adds the study benches and the crossings for `signoff sim` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted patches |
