@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from conftest import CASES as ALL_CASES
@@ -31,7 +33,7 @@ def test_log_missing_name_fails():
         read_values(LOG, ["gm_us", "gds_us"])
 
 
-@pytest.mark.parametrize("word", ["nan", "failed", "1.2.3", "", "4.2e+01,0.0", "1e999"])
+@pytest.mark.parametrize("word", ["nan", "failed", "1.2.3", "", "4.2e+01,0.0", "1e999", "4.256_4209248e+01", "\u0664\u0662"])
 def test_log_garbled_value_fails(word):
     with pytest.raises(MeasureError, match="gm_us"):
         read_values(LOG.replace("4.2564209248e+01", word), ["gm_us"])
@@ -55,6 +57,13 @@ def test_file_with_unexpected_name_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="can't read"):
         read_file(tmp_path / "absent.txt", ["a"])
+
+
+@pytest.mark.parametrize("every_line", [False, True])
+def test_text_cut_inside_its_last_number_fails(every_line):
+    assert read_values("a = 1\nb = 2.5\n", ["a", "b"], every_line) == {"a": 1.0, "b": 2.5}
+    with pytest.raises(MeasureError, match="no newline"):
+        read_values("a = 1\nb = 2.5", ["a", "b"], every_line)
 
 
 # ENDPOINT INL AND DNL
@@ -142,6 +151,9 @@ def test_row_with_one_msb_unit_dropped():
     ("garbled_line.txt", "line 6"),
     ("flat.txt", "LSB"),
     ("absent.txt", "can't read"),
+    ("cut_last_number.txt", "the last line has no newline"),
+    ("underscored.txt", "line 10: i_code8_ua = '1_6' is not a finite number"),
+    ("not_utf8.txt", "line 13 holds the byte 0xb5, which is not UTF-8"),
 ])
 def test_bad_code_file_fails(case, message):
     with pytest.raises(MeasureError, match=message):
@@ -154,9 +166,33 @@ def test_post_step_prints_figures(capsys):
     assert read_values(printed, ["inl_lsb", "dnl_lsb"], every_line=False) == pytest.approx({"inl_lsb": 0.5, "dnl_lsb": 1.0})
 
 
-@pytest.mark.parametrize("case", ["missing_code.txt", "garbled_line.txt", "absent.txt"])
+@pytest.mark.parametrize("case", ["missing_code.txt", "garbled_line.txt", "absent.txt", "cut_last_number.txt",
+                                  "underscored.txt", "not_utf8.txt"])
 def test_post_step_fails(case, capsys):
     assert main(["gm_weights", str(CASES / case)]) == 1
     streams = capsys.readouterr()
     assert streams.out == ""
     assert streams.err.startswith("error: ")
+
+
+# A RUN OF MAC_WINDOW
+# figures that the sign-off post step printed for this folder
+WINDOW_TT = {"trim_code": 3, "offset_mv": 0.0666611, "window_mv": 107.774, "window_gain": 0.9308748802,
+             "reset_residue_pct": 0.0005302559059, "tau_ns": 998.4220857}
+
+
+def test_post_step_of_a_mac_window_run(capsys):
+    assert main(["mac_window", str(CASES / "mac_window_tt")]) == 0
+    streams = capsys.readouterr()
+    assert streams.err == ""
+    assert read_values(streams.out, list(WINDOW_TT), every_line=True) == pytest.approx(WINDOW_TT, rel=1e-9)
+
+
+@pytest.mark.parametrize("table", ["boundaries.txt", "gain_table.txt"])
+def test_mac_window_run_without_a_table_fails(tmp_path, capsys, table):
+    for name in ("boundaries.txt", "gain_table.txt"):
+        if name != table:
+            shutil.copy(CASES / "mac_window_tt" / name, tmp_path / name)
+    assert main(["mac_window", str(tmp_path)]) == 1
+    streams = capsys.readouterr()
+    assert streams.out == "" and streams.err.startswith("error: ")

@@ -54,6 +54,11 @@ def test_committed_cases_match_their_generator(name):
     assert (READOUT_CASES / name).read_text() == generate.cases()[name]
 
 
+@pytest.mark.parametrize("name", sorted(generate.byte_cases()))
+def test_committed_byte_cases_match_their_generator(name):
+    assert (READOUT_CASES / name).read_bytes() == generate.byte_cases()[name]
+
+
 def test_clean_case():
     assert rf_read(read_waveform(READOUT_CASES / "clean.txt")) == {
         "access_ns": pytest.approx(1.5), "hold_ns": pytest.approx(1.5), "extra_transitions": 0}
@@ -152,12 +157,21 @@ def test_missing_file_exits_non_zero(tmp_path, capsys):
 @pytest.mark.parametrize("name, message", [
     ("garbled.txt", "line 21 holds something that is not a number"),
     ("short.txt", "ends at 28.3 ns, before the last read ends at 51.75 ns"),
+    ("cut.txt", "the last line has no newline, so the file is cut short"),
+    ("underscored.txt", "line 30 holds something that is not a number"),
+    ("not_utf8.txt", "holds the byte 0xff, which is not UTF-8"),
 ])
 def test_committed_bad_files_exit_non_zero(tmp_path, capsys, name, message):
     shutil.copy(READOUT_CASES / name, tmp_path / "rdata.txt")
     assert main(["rf_read", str(tmp_path)]) == 1
     output = capsys.readouterr()
     assert output.out == "" and message in output.err
+    assert output.err.startswith("error: ") and output.err.count("\n") == 1
+
+
+def test_byte_that_is_not_utf8_is_found_on_its_line():
+    with pytest.raises(ReadoutError, match=r"^line 13 of .*not_utf8\.txt holds the byte 0xff"):
+        read_waveform(READOUT_CASES / "not_utf8.txt")
 
 
 def with_column(text, column, value):
@@ -187,6 +201,9 @@ HEADER, *ROWS = CLEAN.splitlines()
     (with_line(CLEAN, 12, ROWS[11].rsplit(None, 1)[0] + "  nan"), "line 13 holds a value that is not finite"),
     (with_line(CLEAN, 12, ROWS[13]), "line 14: time runs backwards"),
     (with_column(CLEAN, 1, "0.0"), "RCLK swings 0 V only"),
+    (CLEAN[:-1], "the last line has no newline"),
+    (with_line(CLEAN, 12, ROWS[11].replace("e+00", "e+0_0", 1)), "line 13 holds something that is not a number"),
+    (with_column(CLEAN, 2, "\u0661.4e+00"), "line 2 holds something that is not a number"),
 ])
 def test_garbled_input_exits_non_zero(text, message):
     with pytest.raises(ReadoutError, match=re.escape(message)):
@@ -200,3 +217,10 @@ def test_file_of_another_schedule_is_refused():
                             for line in lines[1:]]
     with pytest.raises(ReadoutError, match="RCLK rises at 8.200"):
         rf_read(parse_waveform("\n".join(shifted) + "\n"))
+
+
+def test_schedule_without_a_changed_bit_is_refused(monkeypatch):
+    monkeypatch.setattr(rf_stimulus, "READS", ((9, 0xAA), (6, 0xAA), (15, 0xAA)))
+    text = generate.waveform()
+    with pytest.raises(ReadoutError, match="no judged read changes a bit"):
+        rf_read(parse_waveform(text))

@@ -22,7 +22,7 @@ def run(tmp_path, text, capsys):
 
 # DECK AND SCHEDULE
 def test_committed_deck_matches_the_generator(tmp_path):
-    main(["deck", str(tmp_path / "deck.sp")])
+    assert main(["deck", str(tmp_path / "deck.sp")]) == 0
     assert (tmp_path / "deck.sp").read_text() == (ROOT / "benches" / "study" / "rf_setup_hold.sp").read_text()
 
 
@@ -53,6 +53,41 @@ def test_schedule_refuses_an_offset_range_past_the_first_edge(monkeypatch):
     monkeypatch.setattr(setup_hold, "OFFSET_RANGE_PS", (-2000, 1500))
     with pytest.raises(ValueError, match="inside the run"):
         setup_hold.check_schedule()
+
+
+# Clock edges of 0.5 ns give limits that are exact in binary: the reach of the offset range is the larger
+# end plus 0.25 ns, and a quiet change must lie between 0.5 ns and 4.0 ns after the edge.
+@pytest.mark.parametrize("offsets, stop, fits", [
+    ((-1749, 1500), None, True),
+    ((-1750, 1500), None, False),
+    ((-1500, 1749), None, True),
+    ((-1500, 1750), None, False),
+    ((-1000, 1249), 9.75, True),
+    ((-1000, 1250), 9.75, False),
+    ((-1249, 1000), 9.75, True),
+    ((-1250, 1000), 9.75, False),
+])
+def test_offset_range_either_side_of_the_run(monkeypatch, offsets, stop, fits):
+    monkeypatch.setattr(setup_hold, "EDGE_NS", 0.5)
+    monkeypatch.setattr(setup_hold, "OFFSET_RANGE_PS", offsets)
+    if stop is not None:
+        monkeypatch.setattr(setup_hold, "STOP_NS", stop)  # 1.5 ns after the last edge
+    if fits:
+        setup_hold.check_schedule()
+    else:
+        with pytest.raises(ValueError, match="inside the run"):
+            setup_hold.check_schedule()
+
+
+@pytest.mark.parametrize("quiet, fits", [(500, False), (501, True), (3999, True), (4000, False)])
+def test_quiet_change_either_side_of_the_high_phase(monkeypatch, quiet, fits):
+    monkeypatch.setattr(setup_hold, "EDGE_NS", 0.5)
+    monkeypatch.setattr(setup_hold, "QUIET_PS", quiet)
+    if fits:
+        setup_hold.check_schedule()
+    else:
+        with pytest.raises(ValueError, match="while the clocks are high"):
+            setup_hold.check_schedule()
 
 
 def test_starts_lie_on_the_coarse_grid_inside_the_range():

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", re.ASCII)  # ASCII digits and no underscores, unlike float()
 
 
 class MeasureError(ValueError):
@@ -37,12 +37,20 @@ def read_values(text, names, every_line=False):
         found[name] = float(word)
     if missing := [name for name in wanted if name not in found]:
         raise MeasureError(f"no value for {', '.join(missing)}")
+    # a cut last line can still hold a number, only a shorter one
+    if text and not text.endswith("\n"):
+        raise MeasureError("the last line has no newline, so the file is cut short")
     return {name: found[name] for name in wanted}
 
 
 def read_file(path, names, every_line=False):
     try:
-        text = Path(path).read_text()
+        data = Path(path).read_bytes()
     except OSError as error:
         raise MeasureError(f"can't read the file ({error.strerror})") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise MeasureError(f"line {line} holds the byte {data[error.start]:#04x}, which is not UTF-8") from None
     return read_values(text, names, every_line)

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,10 @@ EDGE_TOLERANCE_NS = 0.05  # RCLK edges found in the file against the schedule's
 END_TOLERANCE_NS = 1e-3
 SETTLED = 0.1  # a settled bit lies within this fraction of the RCLK swing from its rail
 MIN_SWING_V = 0.5
+
+# float() alone would also take underscores and the digits of other scripts. nan and inf match, so that
+# they are refused as not finite rather than as not a number.
+NUMBER = re.compile(r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|nan|inf(?:inity)?)", re.ASCII | re.IGNORECASE)
 
 
 class ReadoutError(ValueError):
@@ -30,16 +35,17 @@ def parse_waveform(text):
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise ReadoutError("the file is empty")
+    if not text.endswith("\n"):
+        raise ReadoutError("the last line has no newline, so the file is cut short")
     if tuple(word.lower() for word in lines[0]) != COLUMNS:
         raise ReadoutError(f"the header is {' '.join(lines[0])!r}, not {' '.join(COLUMNS)!r}")
     rows = []
     for number, words in enumerate(lines[1:], 2):
         if len(words) != len(COLUMNS):
             raise ReadoutError(f"line {number} has {len(words)} columns, not {len(COLUMNS)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ReadoutError(f"line {number} holds something that is not a number: {' '.join(words)!r}") from None
+        if not all(NUMBER.fullmatch(word) for word in words):
+            raise ReadoutError(f"line {number} holds something that is not a number: {' '.join(words)!r}")
+        row = [float(word) for word in words]
         if not all(math.isfinite(value) for value in row):
             raise ReadoutError(f"line {number} holds a value that is not finite")
         if rows and row[0] < rows[-1][0]:
@@ -53,9 +59,14 @@ def parse_waveform(text):
 
 def read_waveform(path):
     try:
-        text = Path(path).read_text()
+        data = Path(path).read_bytes()
     except OSError as error:
         raise ReadoutError(f"can't read {path} ({error.strerror})") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise ReadoutError(f"line {line} of {path} holds the byte {data[error.start]:#04x}, which is not UTF-8") from None
     return parse_waveform(text)
 
 

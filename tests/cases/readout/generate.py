@@ -70,6 +70,23 @@ def garbled(text):
     return "\n".join(lines) + "\n"
 
 
+# The cut leaves 1.40000 of the last 1.4000000e+00, the same value, so only the missing newline tells.
+def cut(text):
+    return text[:-7]
+
+
+def underscored(text):
+    lines = text.splitlines()
+    lines[29] = lines[29].replace(" 0.0000000e+00", " 0.000_000e+00", 1)
+    return "\n".join(lines) + "\n"
+
+
+def not_utf8(text):
+    lines = text.encode().splitlines()
+    lines[12] = lines[12].replace(b"e+00", b"e\xff00", 1)
+    return b"\n".join(lines) + b"\n"
+
+
 def cases():
     clean = waveform()
     return {
@@ -77,12 +94,20 @@ def cases():
         "hand.txt": waveform(shapes=HAND_SHAPE),
         "garbled.txt": garbled(clean),
         "short.txt": waveform(stop_ns=30.0),
+        "cut.txt": cut(clean),
+        "underscored.txt": underscored(clean),
     }
+
+
+def byte_cases():
+    return {"not_utf8.txt": not_utf8(waveform())}
 
 
 def main():
     for name, text in cases().items():
         (HERE / name).write_text(text)
+    for name, data in byte_cases().items():
+        (HERE / name).write_bytes(data)
     return 0
 
 
