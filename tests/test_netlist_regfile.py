@@ -153,3 +153,20 @@ def test_write_input_latch_closes_on_the_port_clock(devices):
         "xnb": ("wdata5_s", "WCLK", "VSS"),
         "xnc": ("wdata5_s", "wbusy", "VSS"),
     }
+
+
+# GATE LIST
+def test_gate_list_passes_its_own_check():
+    regfile.check()
+
+
+def test_gate_list_check_finds_an_unread_net(monkeypatch):
+    periphery = regfile.periphery
+
+    def with_spare_gate():
+        gates, replica_in = periphery()
+        return gates + [regfile.Gate("inv1", "spare", {"A": "RCLK", "Y": "spare_out"})], replica_in
+
+    monkeypatch.setattr(regfile, "periphery", with_spare_gate)
+    with pytest.raises(ValueError, match="nets driven but never read: spare_out"):
+        regfile.check()
