@@ -59,22 +59,23 @@ def check_schedule():
 
 
 # PWL SOURCES
-def clock_points(edges):
+def clock_points(edges, end):
     points = [(0.0, 0)]
     for edge in edges:
         for centre, level in ((edge, 1), (edge + HIGH_NS, 0)):
             points += [(centre - EDGE_NS / 2, 1 - level), (centre + EDGE_NS / 2, level)]
-    return points + [(end_ns(), 0)]
+    kept = [point for point in points if point[0] < end]
+    return kept + [(end, kept[-1][1])]
 
 
-def input_points(levels, edges):
+def input_points(levels, edges, end):
     """A level for each clock edge, set before it, changing INPUT_DELAY_NS after the edge before."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             centre = edges[index - 1] + INPUT_DELAY_NS
             points += [(centre - EDGE_NS / 2, levels[index - 1]), (centre + EDGE_NS / 2, levels[index])]
-    return points + [(end_ns(), levels[-1])]
+    return points + [(end, levels[-1])]
 
 
 def source_lines(node, points):
@@ -95,20 +96,20 @@ def stimulus():
     write_edges = [edge_ns(cycle) for cycle in range(len(READS))]
     read_edges = [read.edge_ns for read in reads()]
     lines = ["* CLOCKS"]
-    lines += source_lines("wclk", clock_points(write_edges))
-    lines += source_lines("rclk", clock_points(read_edges))
+    lines += source_lines("wclk", clock_points(write_edges, end_ns()))
+    lines += source_lines("rclk", clock_points(read_edges, end_ns()))
 
     lines += ["", "* WRITE PORT", "vwe we 0 {vdd}"]
     writes = list(READS) + [LAST_WRITE]
     for bit in range(RF_ADDRESS_BITS):
-        lines += source_lines(f"waddr{bit}", input_points(bit_levels([word for word, _ in writes], bit), write_edges))
+        lines += source_lines(f"waddr{bit}", input_points(bit_levels([word for word, _ in writes], bit), write_edges, end_ns()))
     for bit in range(RF_BITS):
-        lines += source_lines(f"wdata{bit}", input_points(bit_levels([value for _, value in writes], bit), write_edges))
+        lines += source_lines(f"wdata{bit}", input_points(bit_levels([value for _, value in writes], bit), write_edges, end_ns()))
 
     lines += ["", "* READ PORT"]
     addresses = [word for word, _ in READS] + [LAST_RADDR]
     for bit in range(RF_ADDRESS_BITS):
-        lines += source_lines(f"raddr{bit}", input_points(bit_levels(addresses, bit), read_edges))
+        lines += source_lines(f"raddr{bit}", input_points(bit_levels(addresses, bit), read_edges, end_ns()))
     return lines
 
 
