@@ -4,9 +4,11 @@ import shutil
 import pytest
 
 from cases.pattern import generate
+from cases.readout import generate as read_generate
 from conftest import CASES, ROOT
 from meridian_mac.bench import pattern
-from meridian_mac.bench.pattern import ALL_ONES, Cycle, bit_errors, caught, cycles, main, missed_pairs, pattern_value
+from meridian_mac.bench.pattern import (
+    ALL_ONES, Cycle, bit_errors, caught, compare, cycles, main, missed_pairs, pattern_value)
 from meridian_mac.bench.readout import ReadoutError, parse_waveform, read_waveform
 from meridian_mac.bench.rf_stimulus import INPUT_DELAY_NS, edge_ns
 
@@ -224,3 +226,56 @@ def test_flat_rclk_fails():
                          for words in (line.split() for line in lines[1:])]
     with pytest.raises(ReadoutError, match="RCLK swings"):
         bit_errors(parse_waveform("\n".join(flat) + "\n"))
+
+
+# SECOND SIMULATION
+# Word 6 is read in cycle 26 after word 7 (0x87 to 0x76) and in rf_read after 0xAA (0xAA to 0x55), so RDATA4
+# and RDATA6 rise and RDATA7 falls in both.
+COMPARED_CYCLE = 26
+READ_CLEAN = parse_waveform(read_generate.waveform())
+
+
+def test_compared_read_is_word_6_after_word_7():
+    expected = pattern.run(cycles())
+    assert cycles()[COMPARED_CYCLE].read == 6 and cycles()[COMPARED_CYCLE - 1].read == 7
+    assert (expected[COMPARED_CYCLE - 1], expected[COMPARED_CYCLE]) == (0x87, 0x76)
+
+
+def test_second_simulation_agrees_on_an_ideal_register_file():
+    rows, faults = compare(parse_waveform(generate.waveform()), READ_CLEAN)
+    assert faults == []
+    assert rows[4] == (4, (pytest.approx(1.5), True), (pytest.approx(1.5), True))
+    assert rows[0] == (0, (pytest.approx(1.5), False), (pytest.approx(1.5), True))
+    assert rows[1] == (1, None, (pytest.approx(1.5), False))
+
+
+@pytest.mark.parametrize("delay, faults", [(1.59, 0), (1.61, 1)])
+def test_second_simulation_timing_tolerance(delay, faults):
+    wave = parse_waveform(generate.waveform(delays={(COMPARED_CYCLE, 7): delay}))
+    assert len(compare(wave, READ_CLEAN)[1]) == faults
+
+
+def test_second_simulation_finds_a_swapped_bit_order():
+    lines = generate.waveform().splitlines()
+    swapped = [lines[0]] + [" " + "  ".join(words[:2] + words[:1:-1]) for words in (line.split() for line in lines[1:])]
+    _, faults = compare(parse_waveform("\n".join(swapped) + "\n"), READ_CLEAN)
+    assert "rf_pattern: RDATA1 does not move as the read of word 6 asks" in faults
+
+
+def test_second_simulation_finds_a_read_one_cycle_late():
+    late = {(cycle, bit): generate.DELAY_NS + 6.25 for cycle in range(50) for bit in range(8)}
+    _, faults = compare(parse_waveform(generate.waveform(delays=late)), READ_CLEAN)
+    assert any(fault.startswith("rf_pattern: RDATA") for fault in faults)
+
+
+def test_compare_command(tmp_path, capsys):
+    (tmp_path / "pattern").mkdir()
+    (tmp_path / "read").mkdir()
+    (tmp_path / "pattern" / "rdata.txt").write_text(generate.waveform(delays={(COMPARED_CYCLE, 4): 1.8}))
+    (tmp_path / "read" / "rdata.txt").write_text(read_generate.waveform())
+    assert main(["compare", str(tmp_path / "pattern"), str(tmp_path / "read")]) == 1
+    output = capsys.readouterr()
+    assert "RDATA4: rf_pattern 1.800 ns rising, rf_read 1.500 ns rising\n" in output.out
+    assert "faults = 1\n" in output.out
+    assert "RDATA4 crosses 1.800 ns after RCLK in rf_pattern and 1.500 ns in rf_read" in output.err
+    assert main(["compare", str(tmp_path / "pattern"), str(tmp_path / "missing")]) == 1

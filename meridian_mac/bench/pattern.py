@@ -4,9 +4,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from meridian_mac.bench.readout import ReadoutError, crossings, read_waveform, value_at
-from meridian_mac.bench.rf_stimulus import (
-    EDGE_NS, bit_levels, clock_points, edge_ns, input_points, source_lines)
+from meridian_mac.bench import rf_stimulus
+from meridian_mac.bench.readout import ReadoutError, crossings, rclk_edges, read_waveform, value_at
+from meridian_mac.bench.rf_stimulus import CYCLE_NS, bit_levels, clock_points, edge_ns, input_points, source_lines
 from meridian_mac.design import RF_ADDRESS_BITS, RF_BITS, RF_WORDS
 
 NIBBLE = RF_BITS // 2
@@ -15,9 +15,10 @@ LOOK_BACK = 2  # the first pass reads each word this many cycles after its write
 FIRST_READ = LOOK_BACK
 CYCLES = 3 * RF_WORDS + LOOK_BACK
 END_NS = edge_ns(CYCLES) + 0.5  # just after the RCLK edge that samples the last read
-EDGE_TOLERANCE_NS = 0.05
 SETTLED = 0.1  # a right bit lies within this fraction of the RCLK swing from its rail
 MIN_SWING_V = 0.5
+COMPARED_WORD = 6  # read in both rf_pattern and rf_read
+TIMING_TOLERANCE_NS = 0.1
 
 
 def pattern_value(word):
@@ -151,15 +152,6 @@ def stimulus():
 
 
 # READOUT
-def sample_edges(wave, level):
-    rising = [time for time, up in crossings(wave.times, wave.rclk, level) if up]
-    expected = read_edges()
-    if len(rising) != len(expected) or any(abs(found - want) > EDGE_TOLERANCE_NS for found, want in zip(rising, expected)):
-        shown = ", ".join(f"{time:.3f}" for time in rising) or "none"
-        raise ReadoutError(f"RCLK rises at {shown} ns, not at the {len(expected)} edges of the schedule")
-    return rising
-
-
 def sampled_reads(wave):
     """(cycle, word, expected value, volts of each bit) of every read, sampled at the next RCLK edge, where the tap
     register loads it."""
@@ -168,7 +160,7 @@ def sampled_reads(wave):
     low, high = min(wave.rclk), max(wave.rclk)
     if high - low < MIN_SWING_V:
         raise ReadoutError(f"RCLK swings {high - low:.3g} V only")
-    edges = sample_edges(wave, (low + high) / 2)
+    edges = rclk_edges(wave, (low + high) / 2, read_edges())
     found = []
     for index, cycle in enumerate(schedule):
         if cycle.read is None:
@@ -197,11 +189,65 @@ def bit_errors(wave):
     return {"bit_errors": errors, "margin_v": margin, "reads": len(reads)}, wrong
 
 
+# SECOND SIMULATION
+def column_edges(wave, edge, level):
+    """The last crossing of each RDATA bit in the cycle after an RCLK edge, as (ns after the edge, rising), or None."""
+    found = []
+    for volts in wave.bits:
+        passes = [(time - edge, up) for time, up in crossings(wave.times, volts, level) if edge <= time < edge + CYCLE_NS]
+        found.append(passes[-1] if passes else None)
+    return found
+
+
+def moves(previous, value):
+    return [(value >> bit & 1 == 1) if (previous ^ value) >> bit & 1 else None for bit in range(RF_BITS)]
+
+
+def compare(pattern_wave, read_wave, word=COMPARED_WORD):
+    """The read of word in the descending pass of rf_pattern against its read in rf_read, column by column.
+
+    Gives rows of (bit, rf_pattern crossing, rf_read crossing) and the faults found: a column that does not move
+    the way the word read asks, and one whose crossing differs by more than TIMING_TOLERANCE_NS between the runs
+    where both move it the same way.
+    """
+    schedule, expected = cycles(), run(cycles())
+    cycle = 2 * RF_WORDS + LOOK_BACK - 2 - word
+    if schedule[cycle].read != word or schedule[cycle - 1].read is None:
+        raise ValueError(f"cycle {cycle} is not a read of word {word} after another read")
+    _, low, high = sampled_reads(pattern_wave)
+    pattern_edge = rclk_edges(pattern_wave, (low + high) / 2, read_edges())[cycle - FIRST_READ]
+    pattern_found = column_edges(pattern_wave, pattern_edge, (low + high) / 2)
+
+    low, high = min(read_wave.rclk), max(read_wave.rclk)
+    reads = rf_stimulus.reads()
+    index = next((index for index, read in enumerate(reads) if read.word == word and read.judged), None)
+    if index is None:
+        raise ValueError(f"rf_read has no judged read of word {word}")
+    read_edge = rclk_edges(read_wave, (low + high) / 2, [read.edge_ns for read in reads])[index]
+    read_found = column_edges(read_wave, read_edge, (low + high) / 2)
+
+    faults = []
+    wanted = (moves(expected[cycle - 1], expected[cycle]), moves(reads[index].previous, reads[index].value))
+    for name, found, want in zip(("rf_pattern", "rf_read"), (pattern_found, read_found), wanted):
+        for bit in range(RF_BITS):
+            if (found[bit] and found[bit][1]) != want[bit]:
+                faults.append(f"{name}: RDATA{bit} does not move as the read of word {word} asks")
+    for bit in range(RF_BITS):
+        both = pattern_found[bit], read_found[bit]
+        if all(both) and both[0][1] == both[1][1] and abs(both[0][0] - both[1][0]) > TIMING_TOLERANCE_NS:
+            faults.append(f"RDATA{bit} crosses {both[0][0]:.3f} ns after RCLK in rf_pattern "
+                          f"and {both[1][0]:.3f} ns in rf_read")
+    return list(zip(range(RF_BITS), pattern_found, read_found)), faults
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.pattern")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("stimulus", help="write the include of rf_pattern").add_argument("path")
     commands.add_parser("figures", help="bit errors of a run").add_argument("folder", help="the run's folder")
+    second = commands.add_parser("compare", help=f"the read of word {COMPARED_WORD} against rf_read's")
+    second.add_argument("pattern_folder")
+    second.add_argument("read_folder")
     args = parser.parse_args(argv)
     if args.command == "stimulus":
         header = [
@@ -210,6 +256,20 @@ def main(argv=None):
         ]
         Path(args.path).write_text("\n".join(header + stimulus()) + "\n")
         return 0
+    if args.command == "compare":
+        try:
+            rows, faults = compare(read_waveform(Path(args.pattern_folder) / "rdata.txt"),
+                                   read_waveform(Path(args.read_folder) / "rdata.txt"))
+        except (ReadoutError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        shown = lambda edge: f"{edge[0]:.3f} ns {'rising' if edge[1] else 'falling'}" if edge else "no crossing"
+        for bit, pattern_edge, read_edge in rows:
+            print(f"RDATA{bit}: rf_pattern {shown(pattern_edge)}, rf_read {shown(read_edge)}")
+        for fault in faults:
+            print(fault, file=sys.stderr)
+        print(f"faults = {len(faults)}")
+        return 1 if faults else 0
     try:
         found, wrong = bit_errors(read_waveform(Path(args.folder) / "rdata.txt"))
     except ReadoutError as error:

@@ -92,9 +92,9 @@ def value_at(times, values, time):
 
 
 # RF_READ
-def rclk_edges(wave, level):
+def rclk_edges(wave, level, expected):
+    """The rising crossings of RCLK, which must be the expected edges."""
     rising = [time for time, up in crossings(wave.times, wave.rclk, level) if up]
-    expected = [read.edge_ns for read in reads()]
     if len(rising) != len(expected) or any(abs(found - want) > EDGE_TOLERANCE_NS for found, want in zip(rising, expected)):
         shown = ", ".join(f"{time:.3f}" for time in rising) or "none"
         raise ReadoutError(f"RCLK rises at {shown} ns, not at the {len(expected)} edges of the schedule")
@@ -111,7 +111,7 @@ def rf_read(wave):
     if wave.times[-1] < end_ns() - END_TOLERANCE_NS:
         raise ReadoutError(f"the waveform ends at {wave.times[-1]:.4g} ns, before the last read ends at {end_ns():g} ns")
 
-    edges = rclk_edges(wave, level)
+    edges = rclk_edges(wave, level, [read.edge_ns for read in reads()])
     access, hold, extra = [], [], 0
     for index, read in enumerate(reads()):
         start = edges[index]

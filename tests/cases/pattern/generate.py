@@ -24,16 +24,16 @@ def rclk():
     return points + [(END_NS, 0.0)]
 
 
-def rdata(bit, levels=None):
-    """RDATA bit of an ideal register file: each read's word DELAY_NS after its edge, or the fraction of VDD that
-    levels gives for (cycle, bit), held until the next read changes it."""
+def rdata(bit, levels=None, delays=None):
+    """RDATA bit of an ideal register file: each read's word DELAY_NS after its edge, or the delay that delays gives
+    for (cycle, bit), or the fraction of VDD that levels gives, held until the next read changes it."""
     level = 0.0
     points = [(0.0, level)]
     for cycle, value in enumerate(run(cycles())):
         if value is None:
             continue
         new = (levels or {}).get((cycle, bit), value >> bit & 1) * VDD
-        centre = edge_ns(cycle) + DELAY_NS
+        centre = edge_ns(cycle) + (delays or {}).get((cycle, bit), DELAY_NS)
         if new != level:
             points += [(centre - EDGE_NS / 2, level), (centre + EDGE_NS / 2, new)]
         level = new
@@ -47,9 +47,9 @@ def interpolate(points, time):
     return points[-1][1]
 
 
-def waveform(levels=None, stop_ns=None):
-    """The file that rf_pattern writes, for an ideal register file with the given levels."""
-    signals = [rclk()] + [rdata(bit, levels) for bit in range(RF_BITS)]
+def waveform(levels=None, delays=None, stop_ns=None):
+    """The file that rf_pattern writes, for an ideal register file with the given levels and delays."""
+    signals = [rclk()] + [rdata(bit, levels, delays) for bit in range(RF_BITS)]
     times = sorted({round(time, 9) for signal in signals for time, _ in signal})
     if stop_ns is not None:
         times = [time for time in times if time <= stop_ns]
