@@ -35,9 +35,10 @@ and C), the bench mac_windows and five study benches. The runs are listed
 under Runs at the end and cited by their number (R1 and so on).
 
 The tables were read from the figures that each run prints. The stability rule
-and the choice of code were applied to them with a short script kept outside
-the project, because that choice belongs to the calibration routine, which
-comes in a later step with its own tests.
+and the choice of code were applied to them before the project had its own
+code for that choice. That code, ``python3 -m meridian_mac.bench.trim`` with
+its tests, came with mac_gain on the extracted cell (report "Trim choice and
+gain of mac"), and every sign-off run of the MAC benches uses it.
 
 Bench mac_windows
 -----------------

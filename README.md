@@ -2,7 +2,13 @@
 
 meridian-mac is a Python library of SKY130 layout primitives and the mixed-signal blocks built from them. The first release holds a 4-bit inverter-transconductor MAC (tap weights 1, -2, 4 and 8, sign-twisting switch boxes, gm2/gm3 compensation with a 3-bit trim, integration capacitors with reset) and a 16x8 dual-port register file of our own 8T cell, at 1.4 V.
 
-What is built so far is the cell `mac` with its blocks, each also a cell of its own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. They pass DRC, LVS and extraction in sign-off. On the extracted `mac`, the bench `mac_gain` chooses the gm3 trim code at each corner and meets the gain and current rows, `mac_inl` meets the INL and DNL rows, and `mac_window` gives the window's offset, gain and reset residue. Both transient benches integrate at the code that the trim search of their own run chooses. Everything else of the release is listed in `signoff/pending`.
+Two cells of the release are built: the MAC (`mac`) and the register file (`regfile`). Both pass DRC, LVS and extraction in sign-off, and every bench below runs on their extracted netlists.
+
+`mac` is made of blocks that are cells of their own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. The bench `mac_gain` chooses the gm3 trim code at each corner and meets the gain and current rows, `mac_inl` meets the INL and DNL rows, and `mac_window` gives the window's offset, gain and reset residue. Both transient benches integrate at the code that the trim search of their own run chooses. The reports are `doc/reports/mac.rst`, `trim.rst`, `window.rst` and `unit_op.rst`.
+
+`regfile` holds 16 words of 8 bits in our own 8T cell, with a write port clocked by WCLK and a read port clocked by RCLK (period 6.25 ns, high for 4.5 ns). `rf_read` meets the read_access row and our own rows read_hold and read_transitions, and `rf_pattern` writes every word, reads it back twice (once with its complement) and meets the pattern row with no bit read wrong. The report is `doc/reports/regfile.rst`, with the setup and hold times of its inputs in `regfile_setup_hold.rst`.
+
+Everything else of the release is listed in `signoff/pending`, which `make` prints before sign-off.
 
 The MAC's ports are those of the plan, with the buses written bit by bit:
 
@@ -15,6 +21,31 @@ The MAC's ports are those of the plan, with the buses written bit by bit:
 | RST | input | shorts OUTP to OUTN and ties both to VCM while high |
 | OUTP, OUTN | output | integrator outputs |
 | VDD, VSS | supply | 1.4 V and ground |
+
+The register file's ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| WCLK | input | write clock; WE, WADDR and WDATA are taken at its rising edge |
+| WE | input | write enable |
+| WADDR0 to WADDR3, WDATA0 to WDATA7 | input | write address and data |
+| RCLK | input | read clock; RADDR is taken at its rising edge |
+| RADDR0 to RADDR3 | input | read address |
+| RDATA0 to RDATA7 | output | read data; holds the previous word for at least 1 ns after RCLK rises, then changes once to the new word |
+| VDD, VSS | supply | 1.4 V and ground |
+
+The rows that sign-off judges on the two cells:
+
+| Row | Cell | Bench | Limit |
+|---|---|---|---|
+| inl, dnl_nominal | mac | mac_inl | 0.5 LSB at every corner and supply |
+| dnl | mac | mac_inl | 0.5 LSB, 3 sigma over 40 samples |
+| gain | mac | mac_gain | at least 26 dB |
+| current | mac | mac_gain | at most 600 uA |
+| reset_residue (own) | mac | mac_window | at most 1 % of the window's charge |
+| read_access | regfile | rf_read | at most 4 ns |
+| read_hold, read_transitions (own) | regfile | rf_read | at least 1 ns, no extra RDATA edge |
+| pattern | regfile | rf_pattern | no bit read wrong |
 
 ## Commands
 
@@ -49,9 +80,14 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 | `meridian_mac/design.py` | sizes and counts, read by both generators |
 | `meridian_mac/netlist/` | Hdl21 generators |
 | `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates) and the block generators |
-| `meridian_mac/bench/measure.py` | reading of bench output; INL, DNL, dynamic error, window gain and reset residue |
-| `meridian_mac/bench/stimulus.py` | the RST and B[3:0] schedules of mac_inl and mac_window, written to `benches/*_stimulus.inc` |
-| `meridian_mac/bench/trim.py` | the trim-code choice from mac_gain's table, run after each mac_gain run |
+| `meridian_mac/regfile.py` | the register file's gate kinds and nets, read by both generators |
+| `meridian_mac/bench/` | stimulus writers and the readers of bench output that print figures for sign-off |
+| `meridian_mac/bench/files.py` | reading of the "name = number" files that decks write, shared by the readers |
+| `meridian_mac/bench/stimulus.py`, `measure.py` | the RST and B[3:0] schedules of mac_inl and mac_window; INL, DNL, dynamic error, window gain and reset residue |
+| `meridian_mac/bench/trim.py` | the trim-code choice from mac_gain's table, run after each mac_gain run and inside mac_inl and mac_window |
+| `meridian_mac/bench/rf_stimulus.py`, `readout.py` | rf_read's schedule; read access, hold and extra transitions from RDATA |
+| `meridian_mac/bench/pattern.py` | rf_pattern's schedule and bit errors |
+| `meridian_mac/bench/setup_hold.py` | the study bench rf_setup_hold and its figures |
 | `benches/` | ngspice decks for sign-off and characterisation |
 | `signoff/` | configuration, limits and the pending list; `characterisation.toml` adds the study benches and the crossings for `signoff sim` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted patches |
