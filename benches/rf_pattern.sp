@@ -1,10 +1,10 @@
 rf_pattern: every word of regfile written and read back twice, once with its complement
 
 * SIMULATION SETUP
-* As rf_read, but with trtol at 7 instead of 1: the bench counts wrong bits, and the looser time step moved
-* the access of rf_read by 1 % only. The run starts with every node at 0 V (uic); every word read is written
-* first.
-.options klu trtol=7 vntol=1e-4 abstol=1e-10
+* As rf_read, but with trtol at 7 instead of 1 and reltol at 3e-3: the bench counts wrong bits, and each
+* setting saves about a tenth of the run while moving the read of word 6 by 20 ps at most. The run starts
+* with every node at 0 V (uic); every word read is written first.
+.options klu trtol=7 reltol=3e-3 vntol=1e-4 abstol=1e-10
 .tran 10p 314.75n 0 100p uic
 .save v(rclk) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 

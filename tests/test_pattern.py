@@ -121,7 +121,8 @@ def test_deck_runs_exactly_the_schedule():
     deck = (ROOT / "benches" / "rf_pattern.sp").read_text()
     stop = re.search(r"^\.tran\s+\S+\s+(\S+)n", deck, re.MULTILINE)
     assert stop and float(stop[1]) == pattern.END_NS == edge_ns(50) + 0.5
-    assert re.search(r"^\.options .*\btrtol=7\b", deck, re.MULTILINE)
+    options = re.search(r"^\.options (.*)$", deck, re.MULTILINE)[1].split()
+    assert "trtol=7" in options and "reltol=3e-3" in options
 
 
 def test_inputs_change_just_after_their_rising_edge():
