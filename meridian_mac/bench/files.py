@@ -43,14 +43,20 @@ def read_values(text, names, every_line=False):
     return {name: found[name] for name in wanted}
 
 
-def read_file(path, names, every_line=False):
+def read_text(path, error, named=False):
+    """The text of a file that must be UTF-8. A file that can't be read or decoded raises error, whose message
+    names the path where named is set."""
     try:
         data = Path(path).read_bytes()
-    except OSError as error:
-        raise MeasureError(f"can't read the file ({error.strerror})") from None
+    except OSError as problem:
+        raise error(f"can't read {path if named else 'the file'} ({problem.strerror})") from None
     try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data[:error.start].count(b"\n") + 1
-        raise MeasureError(f"line {line} holds the byte {data[error.start]:#04x}, which is not UTF-8") from None
-    return read_values(text, names, every_line)
+        return data.decode("utf-8")
+    except UnicodeDecodeError as problem:
+        line = data[:problem.start].count(b"\n") + 1
+        where = f"line {line} of {path}" if named else f"line {line}"
+        raise error(f"{where} holds the byte {data[problem.start]:#04x}, which is not UTF-8") from None
+
+
+def read_file(path, names, every_line=False):
+    return read_values(read_text(path, MeasureError), names, every_line)

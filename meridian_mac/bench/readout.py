@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from meridian_mac.bench.files import read_text
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, end_ns, reads
 from meridian_mac.design import RF_BITS
 
@@ -58,16 +59,7 @@ def parse_waveform(text):
 
 
 def read_waveform(path):
-    try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise ReadoutError(f"can't read {path} ({error.strerror})") from None
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data[:error.start].count(b"\n") + 1
-        raise ReadoutError(f"line {line} of {path} holds the byte {data[error.start]:#04x}, which is not UTF-8") from None
-    return parse_waveform(text)
+    return parse_waveform(read_text(path, ReadoutError, named=True))
 
 
 def crossings(times, values, level):

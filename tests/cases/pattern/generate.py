@@ -2,15 +2,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "tests"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
+from cases.readout.generate import VDD, table  # noqa: E402
 from meridian_mac.bench.pattern import END_NS, cycles, read_edges, run  # noqa: E402
-from meridian_mac.bench.readout import COLUMNS  # noqa: E402
 from meridian_mac.bench.rf_stimulus import EDGE_NS, HIGH_NS, edge_ns  # noqa: E402
 from meridian_mac.design import RF_BITS  # noqa: E402
 
-VDD = 1.4
 DELAY_NS = 1.5  # RCLK edge to the new word on RDATA
 HERE = Path(__file__).resolve().parent
 
@@ -40,24 +40,9 @@ def rdata(bit, levels=None, delays=None):
     return points + [(END_NS, level)]
 
 
-def interpolate(points, time):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (time - t0) / (t1 - t0) * (v1 - v0)
-    return points[-1][1]
-
-
 def waveform(levels=None, delays=None, stop_ns=None):
     """The file that rf_pattern writes, for an ideal register file with the given levels and delays."""
-    signals = [rclk()] + [rdata(bit, levels, delays) for bit in range(RF_BITS)]
-    times = sorted({round(time, 9) for signal in signals for time, _ in signal})
-    if stop_ns is not None:
-        times = [time for time in times if time <= stop_ns]
-    lines = [" ".join(f"{name:<14}" for name in COLUMNS)]
-    for time in times:
-        row = [time * 1e-9] + [interpolate(signal, time) for signal in signals]
-        lines.append(" " + "  ".join(f"{value: .7e}" for value in row))
-    return "\n".join(lines) + "\n"
+    return table([rclk()] + [rdata(bit, levels, delays) for bit in range(RF_BITS)], stop_ns)
 
 
 # COMMITTED CASES

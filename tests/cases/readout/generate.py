@@ -47,7 +47,11 @@ def interpolate(points, time):
 
 def waveform(delays=None, shapes=None, stop_ns=None):
     """The file that rf_read writes, for an ideal register file with the given delays and shapes."""
-    signals = [rclk()] + [rdata(bit, delays, shapes) for bit in range(RF_BITS)]
+    return table([rclk()] + [rdata(bit, delays, shapes) for bit in range(RF_BITS)], stop_ns)
+
+
+def table(signals, stop_ns=None):
+    """The wrdata file of RCLK and the RDATA bits, each given as points (ns, volts), at every point of any."""
     times = sorted({round(time, 9) for signal in signals for time, _ in signal})
     if stop_ns is not None:
         times = [time for time in times if time <= stop_ns]
