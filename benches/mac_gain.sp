@@ -1,5 +1,14 @@
 mac_gain: G_dm, G_cm, full-scale transconductance and supply current of mac for every trim code
 
+* Set full_search to 1 for every code at every temperature, as the report's
+* table needs; the search otherwise stops at the first stable code.
+.param full_search = 0
+.csparam full_search = {full_search}
+
+* KLU, because the default solver reorders the matrix at every operating
+* point. The figures agree with the default solver's within 2e-5 of their value.
+.options klu
+
 vsupply vdd 0 {vdd}
 
 * INPUTS AROUND VCM
@@ -27,6 +36,10 @@ itestn 0 outn dc 0 ac 0
 xdut inp inn vcm b0 b1 b2 b3 trim0 trim1 trim2 rst outp outn vdd 0 mac
 
 .control
+set project = $ROOT
+if full_search
+  set trim_full
+end
 source benches/trim_search.ngs
 .endc
 .end

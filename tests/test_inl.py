@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -210,3 +211,17 @@ def test_post_step_fails_when_the_deck_ran_another_code(tmp_path, capsys):
     assert "ran trim code 4" in capsys.readouterr().err
     (tmp_path / "boundaries.txt").write_text(table(integrate(), code=3))
     assert main(["mac_inl", str(tmp_path)]) == 0
+
+
+def test_post_step_reads_the_table_of_a_lazy_search(tmp_path, capsys):
+    # At tt the search runs the ends of code 3 alone, its first candidate.
+    lines = (ROOT / "tests/cases/trim/tt_gain_table.txt").read_text().splitlines()
+    lazy = [line for line in lines if not re.match(r"\w+_k[0-24-7]_(cold|hot) ", line)]
+    (tmp_path / "gain_table.txt").write_text("\n".join(lazy) + "\n")
+    (tmp_path / "boundaries.txt").write_text(table(integrate(), code=3))
+    assert main(["mac_inl", str(tmp_path)]) == 0
+    assert "trim_code = 3" in capsys.readouterr().out
+    undecided = [line for line in lazy if not re.match(r"\w+_k3_(cold|hot) ", line)]
+    (tmp_path / "gain_table.txt").write_text("\n".join(undecided) + "\n")
+    assert main(["mac_inl", str(tmp_path)]) == 1
+    assert "table can't decide" in capsys.readouterr().err

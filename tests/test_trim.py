@@ -1,4 +1,6 @@
 import math
+import random
+import re
 
 import pytest
 
@@ -32,7 +34,152 @@ def write(tmp_path, text):
 
 
 def chosen(tmp_path, margins):
-    return choose(read_table(write(tmp_path, figures(margins))))
+    """The choice from the full table, checked against the lazy search on the same table."""
+    text = figures(margins)
+    code = choose(read_table(write(tmp_path, text)))
+    assert lazy_choice(tmp_path, text)[0] == code.code
+    return code
+
+
+# THE LAZY SEARCH
+# The choice as it was made before the ends were run lazily, on a full table.
+def choose_every_code(codes):
+    stable = [code for code in codes if all(point.margin >= STABLE_MARGIN for point in code.points.values())]
+    return max(stable, key=lambda code: (code.gain_db, code.code)).code if stable else None
+
+
+def lazy_choice(tmp_path, text):
+    """The deck's search replayed on a full table: every code at the corner, then a code's ends
+    only when --ngspice names it. The code chosen (None if none) and the codes whose ends were run."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    shown = [line for line in lines if re.match(r"c_dm_pf_k\d |\w+_k\d_corner ", line)]
+    path, script = tmp_path / "lazy_table.txt", tmp_path / "trim_next.ngs"
+    ended = []
+    while True:
+        path.write_text("\n" + "\n".join(shown) + "\n")
+        script.unlink(missing_ok=True)
+        if main([str(path), "--ngspice", str(script)]):
+            assert not script.exists()
+            return None, ended
+        head, line = script.read_text().splitlines()
+        assert head == "*ng_script"
+        if decided := re.fullmatch(r"set trim_code = (\d)", line):
+            return int(decided[1]), ended
+        code = int(re.fullmatch(r"set trim_codes = \( (\d) \)", line)[1])
+        assert code not in ended, f"code {code} is asked for a second time"
+        ended.append(code)
+        shown += [line for line in lines if re.match(rf"\w+_k{code}_(cold|hot) ", line)]
+
+
+TABLES = sorted(CASES.glob("trim/*.txt"))
+
+
+@pytest.mark.parametrize("table", TABLES, ids=[path.stem for path in TABLES])
+def test_lazy_search_chooses_as_the_full_one(tmp_path, table):
+    text = table.read_text()
+    full = read_table(table)
+    assert all(not code.missing for code in full)
+    old = choose_every_code(full)
+    code, ended = lazy_choice(tmp_path, text)
+    assert code == old
+    assert choose(full).code == old
+    # the replayed table is what the deck leaves, and the post step reads it alike
+    assert choose(read_table(tmp_path / "lazy_table.txt")).code == old
+    assert len(ended) <= 3
+
+
+def test_lazy_search_on_random_tables(tmp_path):
+    # Margins sit on and either side of the limit, and gm13 takes two values, so gains tie too.
+    draw = random.Random(15)
+    levels = (-0.2, 0.05, STABLE_MARGIN * 0.999, STABLE_MARGIN, STABLE_MARGIN * 1.001, 0.2, 0.3)
+    decided = 0
+    for _ in range(300):
+        margins = [tuple(draw.choice(levels) for _ in TEMPERATURES) for _ in range(8)]
+        text = figures(margins, gm13=draw.choice((460.0, 470.0)))
+        old = choose_every_code(read_table(write(tmp_path, text)))
+        assert lazy_choice(tmp_path, text)[0] == old, margins
+        decided += old is not None
+    assert 50 < decided < 300
+
+
+def test_no_stable_code_ends_the_lazy_search(tmp_path, capsys):
+    code, ended = lazy_choice(tmp_path, figures([(m, 0.5, 0.5) for m in (-0.3, -0.2, -0.1, 0.0, 0.02, 0.04, 0.06, 0.08)]))
+    assert code is None
+    # every code has the same gain at the corner, so each is a candidate once, the higher code first
+    assert ended == [7, 6, 5, 4, 3, 2, 1, 0]
+    assert "the best is code 7 with 0.080" in capsys.readouterr().err
+
+
+def partial(margins, ended):
+    """The table of the bench after a search that ran the ends of the codes in ended."""
+    return "\n".join(line for line in figures(margins).splitlines()
+                     if not re.match(r"\w+_k\d_(cold|hot) ", line) or int(re.search(r"_k(\d)_", line)[1]) in ended) + "\n"
+
+
+def next_script(tmp_path, text):
+    script = tmp_path / "trim_next.ngs"
+    assert main([str(write(tmp_path, text)), "--ngspice", str(script)]) == 0
+    return script.read_text()
+
+
+def test_corner_table_asks_for_the_highest_gain_first(tmp_path):
+    assert next_script(tmp_path, partial(RISING, [])) == "*ng_script\nset trim_codes = ( 4 )\n"
+    assert next_script(tmp_path, partial(RISING, [4])) == "*ng_script\nset trim_code = 4\n"
+
+
+# UNEQUAL GAINS IN BOTH ORDERS, AND A TIE, FOR THE FIRST CODE ASKED FOR
+@pytest.mark.parametrize("gains, first", [((0.3, 0.5), 2), ((0.5, 0.3), 3), ((0.3, 0.3), 3)],
+                         ids=["lower_code_higher_gain", "higher_code_higher_gain", "tie"])
+def test_first_code_asked_for(tmp_path, gains, first):
+    latch = [(-0.3, -0.3, -0.3)]
+    margins = latch * 2 + [(margin, margin, margin) for margin in gains] + latch * 4
+    assert next_script(tmp_path, partial(margins, [])) == f"*ng_script\nset trim_codes = ( {first} )\n"
+
+
+def test_unstable_end_moves_to_the_next_code(tmp_path):
+    margins = [list(m) for m in RISING]
+    margins[4][0] = STABLE_MARGIN * 0.999
+    assert next_script(tmp_path, partial(margins, [4])) == "*ng_script\nset trim_codes = ( 5 )\n"
+    assert next_script(tmp_path, partial(margins, [4, 5])) == "*ng_script\nset trim_code = 5\n"
+
+
+def test_partial_table_gives_the_figures_of_the_chosen_code(tmp_path, capsys):
+    assert main([str(write(tmp_path, partial(RISING, [4])))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["trim_code"] == "4"
+    assert float(printed["margin_worst"]) == pytest.approx(0.15)
+
+
+def test_table_that_cannot_decide_is_refused(tmp_path, capsys):
+    # code 4 comes before code 5 in the order of the choice, and its ends are missing
+    with pytest.raises(TrimError, match="code 4 comes before .* not run at -40 °C and 85 °C"):
+        choose(read_table(write(tmp_path, partial(RISING, [5]))))
+    assert main([str(tmp_path / "gain_table.txt")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_corner_lines_are_needed_for_every_code(tmp_path):
+    text = "\n".join(line for line in figures(RISING).splitlines() if not line.startswith("g_cm_us_k6_corner "))
+    with pytest.raises(MeasureError, match="no value for g_cm_us_k6_corner"):
+        read_table(write(tmp_path, text))
+
+
+def test_end_with_a_line_missing_fails(tmp_path):
+    text = "\n".join(line for line in partial(RISING, [4]).splitlines() if not line.startswith("ocm_mv_k4_cold "))
+    with pytest.raises(MeasureError, match="no value for ocm_mv_k4_cold"):
+        read_table(write(tmp_path, text))
+
+
+def test_report_table_needs_a_full_search(tmp_path, capsys):
+    assert main([str(write(tmp_path, partial(RISING, [4]))), "--rst"]) == 1
+    assert "code 0 was not run at -40 °C and 85 °C" in capsys.readouterr().err
+
+
+def test_one_code_needs_its_ends(tmp_path, capsys):
+    path = write(tmp_path, partial(RISING, [4]))
+    assert main([str(path), "--code", "5"]) == 1
+    assert "code 5 was not run" in capsys.readouterr().err
+    assert main([str(path), "--code", "4"]) == 0
 
 
 # Codes 0 to 7 with G_dm / gm2 rising with the code, as gm3 grows; the lowest codes latch.
@@ -122,6 +269,18 @@ def test_g_cm_below_g_dm_fails(tmp_path):
     text = figures(RISING).replace(f"g_cm_us_k1_cold = {2 * GM2 + RISING[1][0] * GM2!r}", "g_cm_us_k1_cold = -10.0")
     with pytest.raises(TrimError, match="code 1 at cold"):
         read_table(write(tmp_path, text))
+
+
+def test_table_not_in_utf8_fails(tmp_path):
+    path = tmp_path / "gain_table.txt"
+    path.write_bytes(figures(RISING).encode().replace(b"-10.0", b"-10\xb50", 1))
+    with pytest.raises(MeasureError, match="not UTF-8"):
+        read_table(path)
+
+
+def test_cut_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cut short"):
+        read_table(write(tmp_path, figures(RISING).rstrip("\n")[:-1]))
 
 
 def test_missing_file_fails(tmp_path, capsys):

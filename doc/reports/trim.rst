@@ -64,6 +64,91 @@ inside and outside 10 % at each temperature, two codes of unequal gain in
 both orders, a negative G_dm at either end, a table with no stable code,
 missing and garbled lines, and the table of a real tt run.
 
+Search order
+------------
+
+The bench runs every code at the corner's temperature first. The ends,
+-40 °C and 85 °C, are then run only for the codes that the choice can take,
+in the order in which it takes them: the codes whose G_dm is at least 10 % of
+gm2 at the corner's temperature, highest gain first and the higher code on a
+tie. The first of them that keeps the margin at both ends is chosen, which is
+the code that the full table gives. After each step,
+``python3 -m meridian_mac.bench.trim --ngspice`` reads the table so far and
+names the next code to run at the ends, or the chosen code, so the order
+lives in trim.py alone. The table holds only what was run. The reader takes
+such a table, and refuses one in which a code ahead of the chosen one lacks
+its ends. mac_inl and mac_window run the same search before their transient.
+
+Each code at each temperature costs three solutions of the operating point:
+an AC analysis at 1 Hz, 500 kHz and 1 MHz gives G_dm and C, and its own
+operating point (kept with keepopinfo) gives idd, the output common mode and
+the current at zero input; a second AC analysis gives G_cm; an operating
+point at 50 mV gives gm13. The former search took five at the corner's
+temperature and four at each end. The decks use the KLU solver, because the
+default one reorders the matrix at every operating point.
+
+With ``--at full_search=1``, mac_gain runs every code at both ends, as the
+tables under "Every code at each corner" need. No sign-off row sets it.
+At ss this gave the table of the former search line for line.
+
+tests/test_trim.py replays the order on 85 tables of the former full search
+(the tt table above and every distinct table of the MAC benches and their
+faults in one sign-off run), reveals the ends of a code only when the search
+asks for them, and gets the code of the full table every time. The same holds
+for 300 drawn tables whose margins sit on and either side of 10 %. Of the 85
+tables, 61 needed the ends of one code, 17 of two and 7 of three.
+
+CPU time per run, each pair run on the same idle machine (ngspice with its
+calls of trim.py, without signoff's own steps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (s)
+     - After (s)
+   * - mac_gain, tt
+     - 8.8 and 10.1
+     - 2.5 and 2.7
+   * - mac_gain, ss
+     - 9.4 and 9.4
+     - 3.0 and 3.1
+   * - mac_gain, tt sample 17
+     - 9.9 and 9.6
+     - 3.2 and 3.1
+   * - mac_inl, tt
+     - 17.8 and 18.1
+     - 8.3 and 8.2
+   * - mac_inl, ss at 1.40 V
+     - 19.2 and 18.5
+     - 9.4 and 9.1
+   * - mac_window, tt
+     - 15.0 and 14.8
+     - 6.1 and 6.3
+
+About 0.75 s of each run is the loading of the models and the expansion of
+the kit's devices in mac. All 143 runs of the three benches (every corner,
+supply and sample of ``signoff sim signoff/meridian.toml BENCH -j 2``) took
+2,877 CPU s before and 1,041 after. Every figure that they print was the same
+before and after to all ten printed digits, but for a few mismatch samples,
+where dyn_err_lsb moved by at most 3 × 10^-7 LSB, window_gain and tau_ns by
+2 × 10^-6 of their value and reset_residue_pct by 7 × 10^-11 %. The fault
+entries drop_msb_unit, drop_msb_unit_dnl and gm3_equals_gm2 gave the same
+figures to every digit. We held the changes to 0.001 LSB in INL, DNL and dynamic
+error, 0.01 dB in gain and 0.1 % in every other figure, because the catch of
+drop_msb_unit rests on 0.0012 LSB.
+
+Two other cuts were measured and not taken:
+
+- A longer largest step of the transient (0.3125, 0.625 and 1.25 ns
+  instead of 0.25 ns) moved the INL of mac_inl at tt by 0.0006, 0.0036 and
+  0.0070 LSB. The first showed no saving in one pair of runs, and the
+  others exceed the bound above.
+- The dynamic case (the last 16 of the 67 sub-intervals of mac_inl) takes
+  about 1.5 s of each run, although only the run at tt is judged. Its largest
+  error is at the sixth of seven steps in 52 of the 54 runs, so a shorter
+  alternation would read low.
+
 Result at each corner
 ---------------------
 

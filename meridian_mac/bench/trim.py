@@ -4,11 +4,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from meridian_mac.bench.files import MeasureError, read_file
+from meridian_mac.bench.files import LINE, MeasureError, read_text, read_values
 from meridian_mac.design import TRIM_BITS
 
 STABLE_MARGIN = 0.10
 TEMPERATURES = ("cold", "corner", "hot")
+ENDS = {"cold": "-40 °C", "hot": "85 °C"}
 FIGURES = ("g_dm_us", "g_cm_us", "gm13_us", "idd_ua")  # the fields of Point, in order
 CODES = range(2**TRIM_BITS)
 
@@ -43,7 +44,7 @@ class Point:
 @dataclass(frozen=True)
 class Code:
     code: int
-    points: dict  # temperature name -> Point
+    points: dict  # temperature name -> Point, for the temperatures that were run
     c_dm: float  # pF per output, at the corner's temperature
 
     @property
@@ -51,11 +52,22 @@ class Code:
         return self.points["corner"]
 
     @property
+    def missing(self):
+        """The ends at which the code was not run."""
+        return [name for name in TEMPERATURES if name not in self.points]
+
+    @property
+    def unstable(self):
+        """Under the margin at some temperature that was run."""
+        return any(point.margin < STABLE_MARGIN for point in self.points.values())
+
+    @property
     def stable(self):
-        return all(point.margin >= STABLE_MARGIN for point in self.points.values())
+        return not self.missing and not self.unstable
 
     @property
     def worst_margin(self):
+        """Over the temperatures that were run."""
         return min(point.margin for point in self.points.values())
 
     @property
@@ -67,21 +79,41 @@ class Code:
         return self.c_dm / self.corner.g_dm * 1e3
 
 
+def point_names(code, temperature):
+    return [f"{figure}_k{code}_{temperature}" for figure in FIGURES + ("ocm_mv",)]
+
+
 def table_names():
+    """The lines of a full search."""
     names = []
     for code in CODES:
         for temperature in TEMPERATURES:
-            names += [f"{figure}_k{code}_{temperature}" for figure in FIGURES + ("ocm_mv",)]
+            names += point_names(code, temperature)
         names.append(f"c_dm_pf_k{code}")
     return names
 
 
 def read_table(path):
-    found = read_file(path, table_names(), every_line=True)
+    """Every code at the corner's temperature, and the ends that were run.
+
+    An end is there with all its lines or with none.
+    """
+    text = read_text(path, MeasureError)
+    given = {match[1].lower() for match in map(LINE.match, text.splitlines()) if match}
+    names = []
+    for code in CODES:
+        names.append(f"c_dm_pf_k{code}")
+        for temperature in TEMPERATURES:
+            point = point_names(code, temperature)
+            if temperature == "corner" or given & set(point):
+                names += point
+    found = read_values(text, names, every_line=True)
     codes = []
     for code in CODES:
         points = {}
         for temperature in TEMPERATURES:
+            if f"g_dm_us_k{code}_{temperature}" not in found:
+                continue
             point = Point(*(found[f"{figure}_k{code}_{temperature}"] for figure in FIGURES))
             if not point.gm2 > 0:
                 raise TrimError(
@@ -98,25 +130,61 @@ def read_table(path):
     return codes
 
 
+# CHOICE
+def candidates(codes):
+    """The codes stable at the corner's temperature, in the order of the choice.
+
+    The highest gain at the corner's temperature comes first, the higher code on a tie.
+    """
+    stable = [code for code in codes if code.corner.margin >= STABLE_MARGIN]
+    return sorted(stable, key=lambda code: (code.gain_db, code.code), reverse=True)
+
+
+def search(codes):
+    """(chosen code, None), or (None, the next code whose ends must be run before a choice).
+
+    The first candidate that is stable at both ends is chosen, so a code's ends are needed only
+    when every candidate before it is known to be unstable.
+    """
+    for code in candidates(codes):
+        if code.unstable:
+            continue
+        if code.missing:
+            return None, code
+        return code, None
+    best = max(codes, key=lambda code: code.worst_margin)
+    raise TrimError(
+        f"no trim code keeps G_dm at {STABLE_MARGIN:.0%} of gm2 at every temperature; "
+        f"the best is code {best.code} with {best.worst_margin:.3f}"
+    )
+
+
 def choose(codes):
     """The stable code with the highest gain at the corner's temperature, the higher code on a tie.
 
     Stable means G_dm of at least STABLE_MARGIN of gm2 at every temperature of the table, the
     corner's own as well as both ends.
     """
-    stable = [code for code in codes if code.stable]
-    if not stable:
-        best = max(codes, key=lambda code: code.worst_margin)
-        raise TrimError(
-            f"no trim code keeps G_dm at {STABLE_MARGIN:.0%} of gm2 at every temperature; "
-            f"the best is code {best.code} with {best.worst_margin:.3f}"
-        )
-    return max(stable, key=lambda code: (code.gain_db, code.code))
+    chosen, pending = search(codes)
+    if pending:
+        ends = " and ".join(ENDS[name] for name in pending.missing)
+        raise TrimError(f"code {pending.code} comes before any stable code in the order of the choice, "
+                        f"but it was not run at {ends}, so the table can't decide")
+    return chosen
+
+
+def complete(code):
+    if code.missing:
+        ends = " and ".join(ENDS[name] for name in code.missing)
+        raise TrimError(f"code {code.code} was not run at {ends}; a full search has every code at every temperature")
+    return code
 
 
 # REPORT TABLE
 def rst_table(codes, chosen):
     """Every code as rows of an RST list-table, for doc/reports/trim.rst."""
+    for code in codes:
+        complete(code)
     head = ("Code", "G_dm at -40 °C (uS)", "G_dm at the corner (uS)", "G_dm at 85 °C (uS)",
             "Least G_dm / gm2", "Gain (dB)", "tau (ns)", "idd (uA)", "Status")
     lines = [".. list-table::", "   :header-rows: 1", ""]
@@ -165,19 +233,29 @@ def main(argv=None):
     output = parser.add_mutually_exclusive_group()
     output.add_argument("--rst", action="store_true", help="print every code as an RST table instead of the figures")
     output.add_argument("--code", type=int, choices=CODES, help="print this code's figures, stable or not, instead of choosing")
-    output.add_argument("--ngspice", metavar="SCRIPT", help="write the chosen code as an ngspice script that sets trim_code")
+    output.add_argument("--ngspice", metavar="SCRIPT",
+                        help="write an ngspice script that sets trim_code to the chosen code, "
+                             "or trim_codes to the code whose ends the choice needs next")
     args = parser.parse_args(argv)
     try:
         codes = read_table(args.table)
-        code = codes[args.code] if args.code is not None else choose(codes)
+        if args.ngspice:
+            code, pending = search(codes)
+        elif args.code is not None:
+            code = complete(codes[args.code])
+        else:
+            code = choose(codes)
+        if args.rst:
+            table = rst_table(codes, code)
     except MeasureError as error:
         print(f"error: {args.table}: {error}", file=sys.stderr)
         return 1
     if args.rst:
-        print(rst_table(codes, code), end="")
+        print(table, end="")
         return 0
     if args.ngspice:
-        Path(args.ngspice).write_text(f"*ng_script\nset trim_code = {code.code}\n")
+        line = f"set trim_codes = ( {pending.code} )" if pending else f"set trim_code = {code.code}"
+        Path(args.ngspice).write_text(f"*ng_script\n{line}\n")
         return 0
     for name, value in figures(code):
         print(f"{name} = {value:.10g}")
