@@ -26,9 +26,10 @@ Bench mac_gain
 mac_gain holds mac at tap code 13 (B0, B2 and B3 high, B1 low) with RST low
 and INP and INN on VCM. A voltage source between OUTP and OUTN holds the
 differential output at zero and leaves the common mode free, so the outputs
-sit where the array, gm2 and gm3 put them (DR-17). For each trim code, at the
-corner's own temperature and then at -40 °C and 85 °C, the bench takes a DC
-operating point and reads:
+sit where the array, gm2 and gm3 put them (DR-17). For each trim code at the
+corner's own temperature, and for the codes that the search of the next
+section asks for at -40 °C and 85 °C, the bench takes a DC operating point and
+reads:
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +54,8 @@ them, and gm2 = (G_cm - G_dm) / 2. Everything goes into gain_table.txt in the
 run's folder. After each run, ``python3 -m meridian_mac.bench.trim`` reads the table
 and keeps the code with the highest gain gm13 / G_dm at the corner's
 temperature among the codes whose G_dm is at least 10 % of gm2 at all three
-temperatures. It prints trim_code, gain_db, g_dm_us, g_cm_us and idd_ua for
+temperatures. The search has run the ends of each code that comes before that
+one in the order of the choice, so the table decides it. It prints trim_code, gain_db, g_dm_us, g_cm_us and idd_ua for
 the rows gain and current, and beside them gm13_us, G_dm and the gain at
 both ends, the least G_dm / gm2 (margin_worst) and tau_ns = C / G_dm. A
 table in which no code is stable ends the run with a message that names the
@@ -62,7 +64,9 @@ best margin, and no figure is printed, so the row fails.
 The code choice has its own tests in tests/test_trim.py: a margin 0.1 %
 inside and outside 10 % at each temperature, two codes of unequal gain in
 both orders, a negative G_dm at either end, a table with no stable code,
-missing and garbled lines, and the table of a real tt run.
+missing and garbled lines, a cut or non-UTF-8 table, the table of a real tt
+run, and the search order of the next section (the first code asked for, an
+unstable end that moves the search on, and a table that can't decide).
 
 Search order
 ------------
@@ -219,7 +223,8 @@ Every code at each corner
 -------------------------
 
 The tables below were printed by ``python3 -m meridian_mac.bench.trim --rst`` from
-the table of each corner in R1. The gain and tau are given only where G_dm at
+the table of each corner in R1, made before the search of the previous
+section; mac_gain now writes such a table only with ``--at full_search=1``. The gain and tau are given only where G_dm at
 the corner's temperature is positive, and the idd column is at the corner's
 temperature. "Least G_dm / gm2" is taken over the three temperatures.
 
