@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -60,3 +61,16 @@ def read_text(path, error, named=False):
 
 def read_file(path, names, every_line=False):
     return read_values(read_text(path, MeasureError), names, every_line)
+
+
+def post(compute, error):
+    """A post step's exit status: the figures that compute returns, printed as "name = value" lines for
+    sign-off, or one "error:" line where it raises error."""
+    try:
+        found = compute()
+    except error as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.10g}")
+    return 0

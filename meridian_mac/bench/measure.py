@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from meridian_mac.bench.files import MeasureError, read_file
+from meridian_mac.bench.files import MeasureError, post, read_file
 from meridian_mac.bench.stimulus import INL_SUB_INTERVALS, SUB_INTERVAL_NS, inl_schedule, window_schedule
 from meridian_mac.bench.trim import choose, read_table
 from meridian_mac.design import BITS, code_value, tap_values
@@ -126,20 +126,14 @@ def main(argv=None):
     benches.add_parser("mac_inl", help="INL, DNL and dynamic error of mac").add_argument("folder", help="the run's folder")
     benches.add_parser("mac_window", help="offset, window gain and reset residue of mac").add_argument("folder", help="the run's folder")
     args = parser.parse_args(argv)
-    try:
+
+    def figures():
         if args.bench == "gm_weights":
             lsb, inl, dnl = row_linearity(args.codes)
-            figures = {"lsb_ua": lsb, "inl_lsb": inl, "dnl_lsb": dnl}
-        elif args.bench == "mac_inl":
-            figures = mac_inl(args.folder)
-        else:
-            figures = mac_window(args.folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+            return {"lsb_ua": lsb, "inl_lsb": inl, "dnl_lsb": dnl}
+        return mac_inl(args.folder) if args.bench == "mac_inl" else mac_window(args.folder)
+
+    return post(figures, MeasureError)
 
 
 if __name__ == "__main__":

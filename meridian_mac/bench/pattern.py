@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from meridian_mac.bench import rf_stimulus
+from meridian_mac.bench.files import post
 from meridian_mac.bench.readout import ReadoutError, crossings, rclk_edges, read_waveform, value_at
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, bit_levels, clock_points, edge_ns, input_points, source_lines
 from meridian_mac.design import RF_ADDRESS_BITS, RF_BITS, RF_WORDS
@@ -270,16 +271,14 @@ def main(argv=None):
             print(fault, file=sys.stderr)
         print(f"faults = {len(faults)}")
         return 1 if faults else 0
-    try:
+
+    def figures():
         found, wrong = bit_errors(read_waveform(Path(args.folder) / "rdata.txt"))
-    except ReadoutError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for line in wrong:
-        print(line, file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+        for line in wrong:
+            print(line, file=sys.stderr)
+        return found
+
+    return post(figures, ReadoutError)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from meridian_mac.bench.files import read_text
+from meridian_mac.bench.files import post, read_text
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, end_ns, reads
 from meridian_mac.design import RF_BITS
 
@@ -143,14 +143,7 @@ def main(argv=None):
     parser.add_argument("folder", help="the run's folder")
     args = parser.parse_args(argv)
     name, figures = BENCHES[args.bench]
-    try:
-        found = figures(read_waveform(Path(args.folder) / name))
-    except ReadoutError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for key, value in found.items():
-        print(f"{key} = {value:.10g}")
-    return 0
+    return post(lambda: figures(read_waveform(Path(args.folder) / name)), ReadoutError)
 
 
 if __name__ == "__main__":

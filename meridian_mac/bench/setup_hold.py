@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from meridian_mac.bench.files import post
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, EDGE_NS, HIGH_NS
 from meridian_mac.design import RF_ADDRESS_BITS, RF_BITS, RF_WORDS
 
@@ -353,18 +354,15 @@ def main(argv=None):
     if args.command == "deck":
         Path(args.path).write_text(deck())
         return 0
-    try:
+
+    def from_log():
         try:
             text = (Path(args.folder) / "run.log").read_text()
         except OSError as error:
             raise SetupHoldError(f"can't read run.log in {args.folder} ({error.strerror})") from None
-        found = figures(text)
-    except SetupHoldError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.10g}")
-    return 0
+        return figures(text)
+
+    return post(from_log, SetupHoldError)
 
 
 if __name__ == "__main__":
