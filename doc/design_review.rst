@@ -2,16 +2,17 @@ Design review
 =============
 
 This is the project's record of the findings raised against the plan and of
-how each one is covered. The first table holds the findings DR-1 to DR-19 of
+how each one is covered. The first table holds the findings DR-1 to DR-24 of
 the design review of the architecture. The second holds four cases of a later
 review of the plan, SR-1 to SR-4. The third holds the cases that our own
 measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to the first half of step 3 of the plan's order of work.
-The cell regfile (our own 8T cell in a 16x8 array with its periphery) passes
-DRC, LVS and extraction, and on its extracted netlist rf_read meets the row
-read_access and the own rows read_hold and read_transitions. rf_pattern and
-the bitline faults come in the second half. In step 2 the cell
+The status refers to the end of step 3 of the plan's order of work. The
+cell regfile (our own 8T cell in a 16x8 array with its periphery) passes DRC,
+LVS and extraction, and on its extracted netlist rf_read meets the row
+read_access and the own rows read_hold and read_transitions, and rf_pattern
+meets the row pattern, with the faults open_read_bitline and
+alias_write_address. In step 2 the cell
 mac (the row with its replica units, the switch boxes, the gm2/gm3
 compensation with its trim, the reset and the capacitors) passes DRC, LVS and
 extraction, and on its extracted netlist the benches mac_gain, mac_inl and
@@ -286,13 +287,14 @@ Plan review findings
      - Fault runs counted in the budget. The register-file rate is measured on
        the real extracted deck, and its decks get their own cheaper setup.
      - CPU minutes per bench and per fault in every closing note
-     - Covered in part in step 3. On the extracted regfile a 100 ns
-       transient takes 18.3 CPU s per simulated ns with ngspice's defaults
-       and 1.6 s with KLU and a 100 ps largest step, which the register-file
-       decks set themselves (report "Register file", R2). rf_read adds five
-       runs to the sign-off. rf_pattern and its two fault entries come in the
-       next step, which must fit them into the budget. The CI time of this
-       step is under `CI time`_.
+     - Covered in step 3. On the extracted regfile a 100 ns transient takes
+       18.3 CPU s per simulated ns with ngspice's defaults and 1.6 s with KLU
+       and a 100 ps largest step, which the register-file decks set
+       themselves (report "Register file", R2). rf_pattern runs at trtol=7,
+       210 CPU s for 315 ns at tt against 364 s at trtol=1, with the same
+       count (R7 there). It runs at five points, and each of its two fault
+       entries repeats it at four corners. The CPU minutes of every bench and
+       fault entry are under `CI time`_.
    * - DR-17
      - The output common mode follows VCM errors with a gain of about -7
      - 15 units per side take VCM as input against a G_cm of about 2.3 unit
@@ -335,7 +337,14 @@ Plan review findings
        address plus one in the high nibble.
      - Unit test of the schedule against every aliased pair, and the
        alias_write_address fault
-     - Open, step 3
+     - Covered in step 3, with one cycle more than the plan (BF-11).
+       tests/test_pattern.py runs a model of the schedule with each of the
+       240 ordered pairs planted and finds every one, and finds 112 missed by
+       the first plan's 41 cycles (116 in this finding, whose four pairs of
+       complement and word come from other word values). On the extracted
+       regfile, rf_pattern reads no bit wrong at the four corners, and the
+       fault alias_write_address reads 66 bits wrong at tt (report "Register
+       file", section Write-then-read pattern).
    * - DR-19
      - The dynamic error and the reset residue measure the wrong thing
      - Against static steps taken from reset, an ideal leaky integrator at
@@ -352,6 +361,69 @@ Plan review findings
        same steps judged without the leak read over 0.05 LSB. The residue is
        taken after the window of the tap vector in mac_window (report
        "Linearity and window of mac").
+   * - DR-20
+     - NSEL and TLOAD change before the edge that uses them
+     - Latched like RADDR, NSEL is shown again while RCLK is low, so at edge
+       n + 1 the tap register takes the nibble that the next tap asks for.
+       The taps play t1, t0, t3, t2, and TLOAD never reaches the trim
+       register, which stays at 111; at ff_hot the tile then runs at d = 0
+       with 23.4 dB against 26.
+     - blocks a requirement
+     - NSEL and TLOAD each pass through a flip-flop on RCLK. The tap
+       register's hold time stays below the flip-flop's clock to output plus
+       the multiplexer. Benches store the trim code 101. The planned fault
+       becomes the latch without its second half.
+     - tapreg_taps at every corner, and the fault nsel_latch_only
+     - Open, step 4 (tapreg)
+   * - DR-21
+     - The CI estimate is far past its line once rf_pattern and the tile come
+     - At step 3 the sign-off summed 80 CPU minutes on a quiet machine and
+       136 on a busy one before rf_pattern, with rf_read at 1.9 to 2.7 CPU s
+       per simulated ns, and the benches and faults still to come add 170 to
+       240 CPU minutes at those rates.
+     - blocks a requirement
+     - A trim search that checks the temperature ends only for the codes it
+       is about to choose, rf_pattern at trtol=7, tapreg_taps on tapreg
+       alone, and swap_tap_bits as a release fault.
+     - CPU minutes per bench and fault and the 8-core wall time in every
+       closing note
+     - See `CI time`_ for the run of this step.
+   * - DR-22
+     - No bench sees the B skew under its real load
+     - B3 drives eight switch slices and B0 one. With equal minimum drivers
+       B3 lags B0 by 196 ps falling and 269 ps rising at ss, which moves
+       0.35 LSB at the 5 to 6 step. A bench of regfile and tapreg alone drives
+       no switch box, and a window at constant input cannot see skew.
+     - degrades margin
+     - B drivers sized to their loads; tile_window measures b_skew_ps at the
+       MAC's B inputs, labelled in the tile's top cell, with an own row of
+       50 ps.
+     - tile_window b_skew_ps at every corner
+     - Open, step 4 (tile)
+   * - DR-23
+     - Split supplies power the MAC up at its least stable trim code
+     - With VDDA up and VDDD not, TRIM[2:0] sit at 0 V, which is k = 0 and
+       d = 0.56. r - d is then -0.03 at tt and 27 °C and -0.24 at ss and
+       -40 °C, so G_dm is negative and the integrator latches until VDDD and
+       PRESETN arrive.
+     - minor
+     - The datasheet asks for VDDD no later than VDDA, PRESETN low until both
+       are up, and RST after that. The trim's sense is kept, because the MAC
+       is signed off with it.
+     - A power-up case with VDDA first and VDDD 100 ns later, run with the
+       crossings
+     - Open, step 4 (the tile's datasheet part) and step 7 (the power-up case)
+   * - DR-24
+     - The density rules were read as floors, and capm2 as unchecked
+     - The kit's density deck flags li1 and metal 1 to 4 above 60 % and
+       metal 5 above 76 % of the tile's extent, with no minimum and no
+       windows. The plan drew fill to reach a 40 % floor that does not
+       exist. The KLayout deck that sign-off runs holds cap2m.1 to cap2m.11.
+     - minor
+     - No fill. Every layer stays under its ceiling, and stacked plates are
+       drawn to the cap2m rules of both decks.
+     - drc of the tile with density = true
+     - Open, step 4 (tile)
 
 Second review of the plan
 -------------------------
@@ -385,7 +457,10 @@ built, and the fix suggested by the review is one way to meet it.
        and a write that also reaches another word is seen. The bench grows
        from 34 to 41 cycles, which counts against the CI time.
      - blocks a requirement
-     - Not built yet, listed in signoff/pending
+     - Covered in step 3 by the 50-cycle schedule of DR-18 and BF-11. The
+       fault alias_write_address makes the write decoder ignore WADDR3 in the
+       schematic and the layout alike; DRC and LVS pass on it, and rf_pattern
+       reads 66 bits wrong at tt. It is a [[fault]] entry on spec:pattern.
    * - SR-2
      - Addresses are not held while the clock is high
      - RWL is the decoded address gated by RCLK, with no address latch and no
@@ -619,6 +694,26 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
      - blocks a requirement
      - Covered in step 3. read_access is 3.73 ns at ss and read_hold at
        least 1.61 ns (S1, report "Register file").
+   * - BF-11
+     - The plan's rf_pattern leaves 15 aliased writes to a read of undefined
+       data
+     - A model of the plan's 49 cycles with each ordered pair (j, n) planted
+       as a write to j that also writes n catches 225 of the 240 pairs. For
+       the 15 pairs (j, j - 1), the first pass leaves word j - 1 holding j's
+       value, but word j - 1 is read back in the cycle that writes the
+       complement of j, which with the fault also writes word j - 1. A read
+       and a write of one word in one cycle return undefined data, so the
+       catch rests on chance (tests/test_pattern.py, 2026-12-23). A search of
+       the plan's four passes, each ascending or descending and starting at
+       any cycle up to 48, found none that catches all 240 in fewer than 64
+       cycles.
+     - The read port, idle in the plan's first pass, reads back in cycles 2 to
+       16 the word written two cycles before. The later passes move one cycle
+       on, so the bench has 50 cycles and 48 judged reads, and the model
+       catches all 240 pairs and a write port that ignores WE.
+     - degrades margin
+     - Covered in step 3 (report "Register file", section Write-then-read
+       pattern).
 
 CI time
 -------

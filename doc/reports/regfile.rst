@@ -5,8 +5,9 @@ regfile holds 16 words of 8 bits in our own 8T cell, with a write port
 clocked by WCLK and a read port clocked by RCLK. The host writes the taps and
 the trim word, and the tap sequencer reads one word in every 6.25 ns
 sub-interval. This note describes the circuit and the layout, gives the read
-timing at every corner, compares it with a hand estimate, and records the
-cost of simulating the block.
+timing at every corner, shows with a write-then-read pattern that the words
+are independent, compares the read with a hand estimate and with a second
+simulation, and records the cost of simulating the block.
 
 Unless a run is named, every figure comes from ``signoff run
 signoff/meridian.toml`` of 2026-12-23 (S1 under Runs) on the netlist that
@@ -155,6 +156,185 @@ extra_transitions.
 The row read_access (at most 4 ns) is met with 0.27 ns to spare at ss. Our
 own rows read_hold (at least 1 ns) and read_transitions (0) are met at every
 corner. The stretch row read_access_1v2 misses by 1 ps at 1.2 V.
+
+Write-then-read pattern
+-----------------------
+
+rf_pattern shows that the 16 words are independent and that every cell
+stores both values. Every word is given its address in the low nibble and the
+address plus one in the high nibble (word 6 holds 0x76), and the bench runs
+50 cycles of 6.25 ns with both clocks as in rf_read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Cycles
+     - Words
+   * - write
+     - 0 to 15
+     - 0 to 15, ascending
+   * - read
+     - 2 to 16
+     - the word written two cycles before (0 to 14)
+   * - read
+     - 17 to 32
+     - 15 to 0, descending
+   * - write
+     - 18 to 33
+     - the complements, 15 to 0, descending
+   * - read
+     - 33
+     - 15 again
+   * - read
+     - 34 to 49
+     - 0 to 15, ascending
+
+No word is read and written in the same cycle. WE is low in cycles 16, 17
+and 34 to 49, and there the write port shows the word that the next cycle
+reads, with every bit flipped,
+so a write that WE does not stop is read back wrong. Every input changes
+0.2 ns after its clock's rising edge. Each read is sampled at the next rising
+edge of RCLK, where the tap register loads it, and a bit counts as wrong
+unless it lies within 10 % of the swing from its rail. ``python3 -m
+meridian_mac.bench.pattern figures`` prints bit_errors over the 48 reads and
+margin_v, the least distance of a sampled bit from mid-rail on its right side.
+
+The plan's schedule has 49 cycles and no reads in the first pass. A model of
+it (meridian_mac/bench/pattern.py, run by tests/test_pattern.py) plants, for
+each ordered pair of words, a write to j that also writes n. Every pair is
+caught except the 15 pairs (j, j - 1): the first pass leaves word j - 1
+holding j's value, but word j - 1 is read back in the cycle that writes the
+complement of j, and with the fault that write lands in word j - 1 too. A read
+and a write of one word in one cycle return undefined data, so those 15 pairs
+rest on chance. The reads of the first pass catch them two cycles after the
+write, which costs one cycle. The model also shows the 41-cycle schedule of
+the first plan missing 112 pairs, and that the 50 cycles catch a write port
+that ignores WE. This is BF-11 of the project's design review table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bit_errors
+     - margin_v (V)
+   * - tt
+     - 0
+     - 0.680
+   * - ss
+     - 0
+     - 0.645
+   * - ff_cold
+     - 0
+     - 0.719
+   * - ff_hot
+     - 0
+     - 0.716
+   * - tt at 1.2 V
+     - 0
+     - 0.582
+
+The row pattern (no bit wrong) is met at every corner, and the stretch row
+pattern_1v2 at tt. At 1.2 V the bench was also run at ss, ff_cold and ff_hot
+(R4, outside CI). ff_cold and ff_hot read every bit right, but ss reads bit 0
+of words 2, 6, 10 and 14 wrong in both passes (8 bits). There the read takes
+4.5 to 5.2 ns, longer than the 4.5 ns high phase of RCLK, and the output
+latch closes first. Words whose low address bits are 10 are the slowest.
+
+Faults
+~~~~~~
+
+Each fault is planted in a copy of the project and rf_pattern is run on that
+copy's extracted netlist:
+
+- open_read_bitline cuts the metal-2 read bitline of bit 3 between the rows
+  of words 7 and 8, in the layout alone. LVS fails, and rf_pattern reads
+  bit 3 of words 8 to 15 wrong in the complement pass, where the stored 0
+  should discharge the bitline: 9 bits at tt (R5).
+- alias_write_address ties the WADDR3 input of the write predecoders to VDD
+  in the schematic and the layout, so every write also lands in the word
+  eight addresses away. DRC and LVS pass, and rf_pattern reads 66 bits wrong
+  at tt (R5).
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+Word 6 is read by both benches: rf_pattern reads 0x76 after 0x87 in cycle
+26, and rf_read reads 0x55 after 0xAA. ``python3 -m
+meridian_mac.bench.pattern compare`` checks that each RDATA column moves as
+the read asks in both runs, and that a column moving the same way in both
+crosses 50 % at the same time within 0.1 ns. A bit order taken the wrong way
+or a read one cycle late fails both checks (tests/test_pattern.py). At tt
+(R6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - rf_pattern (ns after RCLK)
+     - rf_read (ns after RCLK)
+   * - RDATA4
+     - 2.390 rising
+     - 2.381 rising
+   * - RDATA6
+     - 2.392 rising
+     - 2.386 rising
+   * - RDATA7
+     - 2.494 falling
+     - 2.477 falling
+
+RDATA0 falls in rf_pattern and rises in rf_read, and RDATA5 the other way,
+as the words ask. The benches agree within 17 ps.
+
+Simulation setup
+~~~~~~~~~~~~~~~~
+
+rf_pattern sets up the simulation as rf_read does (KLU, vntol=1e-4,
+abstol=1e-10, a largest step of 100 ps, start from 0 V), but with trtol at 7
+instead of 1 and reltol at 3e-3 instead of 1e-3, because its figure is a
+count of wrong bits. The first four rows below ran side by side at tt on the
+extracted block, one core each, and the last alone (R7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setup
+     - bit_errors
+     - margin_v (V)
+     - CPU s
+     - Word 6 against rf_read
+   * - trtol=1
+     - 0
+     - 0.6801
+     - 364
+     - within 25 ps
+   * - trtol=7
+     - 0
+     - 0.6804
+     - 210
+     - within 18 ps
+   * - trtol=7, 200 ps largest step
+     - 0
+     - 0.6801
+     - 188
+     - within 58 ps
+   * - trtol=7, reltol=3e-3 (the bench)
+     - 0
+     - 0.6797
+     - 189
+     - within 17 ps
+   * - trtol=7, 200 ps and reltol=3e-3
+     - 0
+     - 0.6806
+     - 156
+     - 137 ps off
+
+Run again side by side, trtol=7 took 279 CPU s and the bench's setup 250 s.
+Four more setups (reltol=2e-3, vntol=1e-3, abstol=1e-9, trtol=10) gave the
+same count and moved word 6 by 23 ps at most, but none was faster than
+trtol=7 alone when run four at a time. Every sampled bit sits within 20 mV of
+its rail with each setup, since RDATA has settled long before the next edge
+samples it.
 
 Hand estimate
 -------------
@@ -311,3 +491,21 @@ Runs
        ``signoff extract signoff/meridian.toml regfile``), ngspice 45 on one
        core, with the defaults and with KLU and a 100 ps largest step,
        2026-12-23
+   * - R4
+     - ``signoff sim signoff/meridian.toml rf_pattern --samples 0`` with
+       ``--corner tt -j 1`` and with ``--corner ss,ff_cold,ff_hot -j 3``,
+       each corner at its own supply and at 1.2 V, at commit 8405e2f,
+       2026-12-23
+   * - R5
+     - ``signoff sim signoff/meridian.toml rf_pattern --corner tt --samples 0
+       --at vdd=1.4 -j 1`` in two copies of the project, each with one fault
+       patch applied and ``make build`` run, 2026-12-23
+   * - R6
+     - ``python3 -m meridian_mac.bench.pattern compare`` on the run of R7 with
+       the bench's setup and on rf_read at tt from ``signoff run signoff/meridian.toml`` at
+       commit 77cbf5c, whose register file is the one of this note
+   * - R7
+     - the deck that signoff wrote for rf_pattern at tt in R4, with the
+       committed stimulus, run by ngspice 45 on one core with signoff's
+       start-up file (one thread), once for each setup, 2026-12-23
+
