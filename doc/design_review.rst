@@ -192,7 +192,10 @@ Plan review findings
        About 100 CPU minutes remain.
      - Measured wall time of .ci/run and CPU minutes of the sign-off run in
        every closing note
-     - Covered in every step. The figures are entered under `CI time`_.
+     - Covered in every step. The figures are entered under `CI time`_. At the
+       end of step 3 rf_pattern has 50 cycles (BF-11) and runs at five points
+       and in two fault entries of four corners each, and the whole sign-off
+       sums 104 run minutes on 8 cores (DR-21).
    * - DR-11
      - The integrator leaks much of the window
      - At ff_hot G_dm = 14.8 uS on 4 pF gives tau = 240 ns, so the first tap
@@ -387,7 +390,64 @@ Plan review findings
        alone, and swap_tap_bits as a release fault.
      - CPU minutes per bench and fault and the 8-core wall time in every
        closing note
-     - See `CI time`_ for the run of this step.
+     - Covered at the end of step 3 for today's blocks. The trim search runs
+       the temperature ends only for the codes that the choice takes, and the
+       MAC decks use KLU (report "Trim choice and gain of mac", section Search
+       order). rf_pattern runs at trtol=7 and reltol=3e-3. Summed run minutes
+       of the sign-off S2 (``.ci/run`` on a fresh clone of b600f76, 8 cores,
+       nothing else running, 2026-12-23):
+
+       .. list-table::
+          :header-rows: 1
+
+          * - Bench or fault entry
+            - Runs
+            - Summed minutes
+          * - mac_inl
+            - 54
+            - 8.5
+          * - mac_window
+            - 44
+            - 4.9
+          * - mac_gain
+            - 45
+            - 2.1
+          * - rf_read
+            - 5
+            - 7.5
+          * - rf_pattern
+            - 5
+            - 20.9
+          * - gm_weights and unit_op
+            - 48
+            - 0.3
+          * - drop_msb_unit and drop_msb_unit_dnl
+            - 24
+            - 5.3
+          * - gm3_equals_gm2
+            - 4
+            - 0.3
+          * - open_read_bitline_pattern
+            - 4
+            - 25.6
+          * - alias_write_address
+            - 4
+            - 29.0
+          * - in all
+            - 237
+            - 104.3
+
+       The MAC benches and their three fault entries summed 21.0 minutes,
+       against 45.7 in ``make`` on a fresh clone of 4c14f70, the same
+       sign-off before the search change, on the same machine with at most one
+       other simulation beside it (54 % less). .ci/run took 28.0 min wall. The
+       two pattern fault entries each run their four corners one after
+       another (signoff gives each entry one core), so their 1,029 s after
+       the 400 s of the spec check set the 8-core wall time. On 2 cores the
+       sign-off needs about 75 CPU minutes at the single-core rates (rf_pattern
+       190 s, rf_read 75 s, the MAC runs 17 minutes in all, the MAC faults 5.5
+       minutes), which with the 3.5 minutes of unit tests gives about 42
+       minutes of wall time.
    * - DR-22
      - No bench sees the B skew under its real load
      - B3 drives eight switch slices and B0 one. With equal minimum drivers
@@ -774,3 +834,13 @@ number of cores).
        rf_read run takes about 130 CPU s alone, so rf_read adds about 11 CPU
        min to the 57.7 of step 2, and the 2-core estimate of the sign-off run
        is about 35 min. No 2-core run was made.
+   * - 3, rf_pattern and the cheaper trim search
+     - 28.0 (8 cores)
+     - 104.3 summed run minutes
+     - ``env -i HOME= PATH=/usr/bin:/usr/local/bin:/bin:/root/.pyenv/shims
+       bash .ci/run`` on a fresh clone of b600f76 took 1,678 s wall on 8
+       cores with an empty HOME and nothing else running (2026-12-23), 793
+       tests in 212 s and SIGNOFF OPEN with every fault entry caught; the
+       sign-off's spec check took 400 s and its faults 1,029 s. The summed
+       minutes per bench and fault entry are in DR-21, with the 2-core
+       estimate of about 42 minutes.

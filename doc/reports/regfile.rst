@@ -223,10 +223,10 @@ that ignores WE. This is BF-11 of the project's design review table.
      - 0.680
    * - ss
      - 0
-     - 0.645
+     - 0.644
    * - ff_cold
      - 0
-     - 0.719
+     - 0.720
    * - ff_hot
      - 0
      - 0.716
@@ -234,8 +234,8 @@ that ignores WE. This is BF-11 of the project's design review table.
      - 0
      - 0.582
 
-The row pattern (no bit wrong) is met at every corner, and the stretch row
-pattern_1v2 at tt. At 1.2 V the bench was also run at ss, ff_cold and ff_hot
+The figures come from the sign-off run S2. The row pattern (no bit wrong) is
+met at every corner, and the stretch row pattern_1v2 at tt. At 1.2 V the bench was also run at ss, ff_cold and ff_hot
 (R4, outside CI). ff_cold and ff_hot read every bit right, but ss reads bit 0
 of words 2, 6, 10 and 14 wrong in both passes (8 bits). There the read takes
 4.5 to 5.2 ns, longer than the 4.5 ns high phase of RCLK, and the output
@@ -244,17 +244,20 @@ latch closes first. Words whose low address bits are 10 are the slowest.
 Faults
 ~~~~~~
 
-Each fault is planted in a copy of the project and rf_pattern is run on that
-copy's extracted netlist:
+Sign-off plants each fault in a copy of the project and runs rf_pattern on
+that copy's extracted netlist at the four corners (S2):
 
 - open_read_bitline cuts the metal-2 read bitline of bit 3 between the rows
   of words 7 and 8, in the layout alone. LVS fails, and rf_pattern reads
   bit 3 of words 8 to 15 wrong in the complement pass, where the stored 0
-  should discharge the bitline: 9 bits at tt (R5).
+  should discharge the bitline: 9 bits at every corner.
 - alias_write_address ties the WADDR3 input of the write predecoders to VDD
   in the schematic and the layout, so every write also lands in the word
   eight addresses away. DRC and LVS pass, and rf_pattern reads 66 bits wrong
-  at tt (R5).
+  at every corner.
+
+The first runs of the two patched copies, at tt alone (R5), gave the same
+counts.
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
@@ -491,6 +494,11 @@ Runs
        ``signoff extract signoff/meridian.toml regfile``), ngspice 45 on one
        core, with the defaults and with KLU and a 100 ps largest step,
        2026-12-23
+   * - S2
+     - ``env -i HOME= PATH=/usr/bin:/usr/local/bin:/bin:/root/.pyenv/shims
+       bash .ci/run`` on a fresh clone at commit b600f76, which runs
+       ``signoff run signoff/meridian.toml`` after the unit tests,
+       2026-12-23, SIGNOFF OPEN
    * - R4
      - ``signoff sim signoff/meridian.toml rf_pattern --samples 0`` with
        ``--corner tt -j 1`` and with ``--corner ss,ff_cold,ff_hot -j 3``,
