@@ -6,7 +6,8 @@ from pathlib import Path
 
 from meridian_mac.bench import rf_stimulus
 from meridian_mac.bench.files import post
-from meridian_mac.bench.readout import ReadoutError, crossings, rclk_edges, read_waveform, value_at
+from meridian_mac.bench.readout import (
+    MIN_SWING_V, SETTLED, ReadoutError, crossings, rclk_edges, read_waveform, value_at)
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, bit_levels, clock_points, edge_ns, input_points, source_lines
 from meridian_mac.design import RF_ADDRESS_BITS, RF_BITS, RF_WORDS
 
@@ -16,8 +17,6 @@ LOOK_BACK = 2  # the first pass reads each word this many cycles after its write
 FIRST_READ = LOOK_BACK
 CYCLES = 3 * RF_WORDS + LOOK_BACK
 END_NS = edge_ns(CYCLES) + 0.5  # just after the RCLK edge that samples the last read
-SETTLED = 0.1  # a right bit lies within this fraction of the RCLK swing from its rail
-MIN_SWING_V = 0.5
 COMPARED_WORD = 6  # read in both rf_pattern and rf_read
 TIMING_TOLERANCE_NS = 0.1
 
@@ -215,7 +214,7 @@ def compare(pattern_wave, read_wave, word=COMPARED_WORD):
     cycle = 2 * RF_WORDS + LOOK_BACK - 2 - word
     if schedule[cycle].read != word or schedule[cycle - 1].read is None:
         raise ValueError(f"cycle {cycle} is not a read of word {word} after another read")
-    _, low, high = sampled_reads(pattern_wave)
+    low, high = min(pattern_wave.rclk), max(pattern_wave.rclk)
     pattern_edge = rclk_edges(pattern_wave, (low + high) / 2, read_edges())[cycle - FIRST_READ]
     pattern_found = column_edges(pattern_wave, pattern_edge, (low + high) / 2)
 
