@@ -443,11 +443,11 @@ Plan review findings
        other simulation beside it (54 % less). .ci/run took 28.0 min wall. The
        two pattern fault entries each run their four corners one after
        another (signoff gives each entry one core), so their 1,029 s after
-       the 400 s of the spec check set the 8-core wall time. On 2 cores the
-       sign-off needs about 75 CPU minutes at the single-core rates (rf_pattern
-       190 s, rf_read 75 s, the MAC runs 17 minutes in all, the MAC faults 5.5
-       minutes), which with the 3.5 minutes of unit tests gives about 42
-       minutes of wall time.
+       the 400 s of the spec check set the 8-core wall time. The same
+       .ci/run on a fresh clone of a718ba7, held to 2 cores by taskset, took
+       54.3 min wall and 103.5 CPU min (3.7 min of unit tests, the spec check
+       27.1 min, the faults 22.7 min), under the 60-minute limit by 5.7 min.
+       The steps to come must find their time in this margin or cut more.
    * - DR-22
      - No bench sees the B skew under its real load
      - B3 drives eight switch slices and B0 one. With equal minimum drivers
@@ -835,12 +835,13 @@ number of cores).
        min to the 57.7 of step 2, and the 2-core estimate of the sign-off run
        is about 35 min. No 2-core run was made.
    * - 3, rf_pattern and the cheaper trim search
-     - 28.0 (8 cores)
-     - 104.3 summed run minutes
+     - 28.0 (8 cores), 54.3 (2 cores)
+     - 103.5 (2 cores)
      - ``env -i HOME= PATH=/usr/bin:/usr/local/bin:/bin:/root/.pyenv/shims
        bash .ci/run`` on a fresh clone of b600f76 took 1,678 s wall on 8
        cores with an empty HOME and nothing else running (2026-12-23), 793
        tests in 212 s and SIGNOFF OPEN with every fault entry caught; the
        sign-off's spec check took 400 s and its faults 1,029 s. The summed
-       minutes per bench and fault entry are in DR-21, with the 2-core
-       estimate of about 42 minutes.
+       minutes per bench and fault entry are in DR-21. Held to 2 cores by
+       taskset, the same .ci/run on a fresh clone of a718ba7 took 54.3 min
+       wall and 103.5 CPU min.
