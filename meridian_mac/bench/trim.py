@@ -57,6 +57,10 @@ class Code:
         return [name for name in TEMPERATURES if name not in self.points]
 
     @property
+    def missing_ends(self):
+        return " and ".join(ENDS[name] for name in self.missing)
+
+    @property
     def unstable(self):
         """Under the margin at some temperature that was run."""
         return any(point.margin < STABLE_MARGIN for point in self.points.values())
@@ -167,16 +171,15 @@ def choose(codes):
     """
     chosen, pending = search(codes)
     if pending:
-        ends = " and ".join(ENDS[name] for name in pending.missing)
         raise TrimError(f"code {pending.code} comes before any stable code in the order of the choice, "
-                        f"but it was not run at {ends}, so the table can't decide")
+                        f"but it was not run at {pending.missing_ends}, so the table can't decide")
     return chosen
 
 
 def complete(code):
     if code.missing:
-        ends = " and ".join(ENDS[name] for name in code.missing)
-        raise TrimError(f"code {code.code} was not run at {ends}; a full search has every code at every temperature")
+        raise TrimError(f"code {code.code} was not run at {code.missing_ends}; "
+                        "a full search has every code at every temperature")
     return code
 
 
