@@ -46,10 +46,10 @@ def test_outline_is_on_the_cell_pitch(regfile_gds):
 
 def test_rows_abut_without_gaps(drawn):
     width = floorplan.total_width()
-    for row, slot in enumerate(drawn.plan.slots):
-        if slot is None:
-            continue
+    for row in range(len(drawn.plan.slots)):
         spans = sorted((x, x + size) for name, x, cell_row, size in drawn.plan.cells if cell_row == row)
+        if not spans:
+            continue
         for (_, end), (start, _) in zip(spans, spans[1:]):
             assert start >= end - 1e-6, f"row {row}: cells overlap at x = {start}"
         assert spans[-1][1] <= width + 1e-6
@@ -63,12 +63,62 @@ def test_every_net_is_routed(drawn):
         assert (terminal.net, terminal.band) in result.tracks, terminal
 
 
-def test_read_bitlines_leave_below_and_write_bitlines_above(drawn):
+def test_read_bitlines_drop_to_their_slices_under_the_array(drawn):
     columns = drawn.route.columns
-    array_bottom = min(row for name, x, row, width in drawn.plan.cells if name.startswith("cell")) * design.RF_ROW_HEIGHT
+    array_bottom = floorplan.FIRST_WORD * design.RF_ROW_HEIGHT
+    for net in [f"rbl{bit}" for bit in range(design.RF_BITS)] + ["rblr"]:
+        x, low, high = columns[net]
+        assert low < array_bottom < high
+        assert floorplan.left_array() < x < floorplan.left_array() + floorplan.array_width()
+
+
+def test_write_bitlines_run_straight_in_from_their_drivers(drawn):
+    # a write bitline pair meets its drivers in one word row and needs no met4 column
+    rows = {name: row for name, x, row, width in drawn.plan.cells}
     for bit in range(design.RF_BITS):
-        assert columns[f"rbl{bit}"][1] < array_bottom
-        assert columns[f"wbl{bit}"][2] > array_bottom + design.RF_WORDS * design.RF_ROW_HEIGHT
+        for net in (f"wbl{bit}", f"wblb{bit}"):
+            assert net not in drawn.route.columns
+            band = rows[net]
+            assert floorplan.FIRST_WORD <= band < floorplan.FIRST_WORD + design.RF_WORDS
+            assert (net, band) in drawn.route.tracks
+
+
+def test_every_strip_gate_is_in_its_strip(drawn):
+    write_end = floorplan.EDGE + floorplan.WRITE_STRIP_WIDTH
+    read_start = floorplan.right_strip()
+    strips = {gate.name: gate.name.startswith("w") for row in floorplan.strip_rows(True) + floorplan.strip_rows(False)
+              for gate in row}
+    for name, x, row, width in drawn.plan.cells:
+        if name in strips and strips[name]:
+            assert floorplan.EDGE <= x and x + width <= write_end + 1e-6, name
+        elif name in strips:
+            assert read_start - 1e-6 <= x and x + width <= read_start + floorplan.READ_STRIP_WIDTH + 1e-6, name
+
+
+def test_a_strip_row_wider_than_its_strip_is_refused(monkeypatch):
+    monkeypatch.setattr(floorplan, "READ_STRIP", floorplan.READ_STRIP[:-2] + (floorplan.READ_STRIP[-2] + floorplan.READ_STRIP[-1],))
+    with pytest.raises(ValueError, match="wider than"):
+        floorplan.regfile_layout()
+
+
+def test_a_gate_left_out_of_the_strips_is_refused(monkeypatch):
+    monkeypatch.setattr(floorplan, "WRITE_STRIP", floorplan.WRITE_STRIP[:-1])
+    with pytest.raises(ValueError, match="gates in no strip row: wdata7"):
+        floorplan.strip_rows(True)
+
+
+def test_a_strip_entry_with_no_gate_is_refused(monkeypatch):
+    monkeypatch.setattr(floorplan, "READ_STRIP", floorplan.READ_STRIP + (("nokit",),))
+    with pytest.raises(ValueError, match="no gate left for nokit"):
+        floorplan.strip_rows(False)
+
+
+def test_a_write_driver_beside_no_word_is_refused(monkeypatch):
+    rows = list(floorplan.WRITE_STRIP)
+    rows[0], rows[-1] = rows[-1], rows[0]
+    monkeypatch.setattr(floorplan, "WRITE_STRIP", tuple(rows))
+    with pytest.raises(ValueError, match="beside no word"):
+        floorplan.regfile_layout()
 
 
 def test_no_gate_abuts_a_bitcell(drawn):

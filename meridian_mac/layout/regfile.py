@@ -19,41 +19,30 @@ def multiple(value):
 
 
 class Floorplan:
-    """Rows from the bottom: the periphery rows, then the words, then the replica row. Even rows are
-    drawn as they are, odd rows mirrored about their top edge, so neighbours share a rail."""
+    """Rows of cells from the bottom. Even rows are drawn as they are, odd rows mirrored about their top
+    edge, so neighbours share a rail."""
 
     def __init__(self, drawing):
         self.drawing = drawing
         self.terminals = []
-        self.slots = []  # per row: None for an empty channel, else True where mirrored
+        self.slots = []  # per row: True where mirrored
         self.cells = []  # (name, x, row, width)
         self.gate_rows = {}
 
     def new_row(self):
-        """A row of cells above the last; it shares its bottom rail with a row of cells right below."""
-        below = self.slots[-1] if self.slots else None
-        self.slots.append(False if below is None else not below)
-        return len(self.slots) - 1
-
-    def new_channel(self):
-        self.slots.append(None)
+        """A row of cells above the last, sharing its bottom rail with the row below."""
+        self.slots.append(not self.slots[-1] if self.slots else False)
         return len(self.slots) - 1
 
     def bands(self):
-        bands = {}
-        for row, slot in enumerate(self.slots):
-            if slot is not None:
-                extra = H if row + 1 < len(self.slots) and self.slots[row + 1] is None else 0.0
-                bands[row] = route.Band(row * H, (row + 1) * H + extra)
-        return bands
+        return {row: route.Band(row * H, (row + 1) * H) for row in range(len(self.slots))}
 
     def rails(self):
         """(y, net) of every rail."""
         found = set()
         for row, slot in enumerate(self.slots):
-            if slot is not None:
-                found.add((row * H, "VDD" if slot else "VSS"))
-                found.add(((row + 1) * H, "VSS" if slot else "VDD"))
+            found.add((row * H, "VDD" if slot else "VSS"))
+            found.add(((row + 1) * H, "VSS" if slot else "VDD"))
         return sorted(found)
 
     def row_view(self, row, x, mirror_x=False, width=0.0):
@@ -97,11 +86,62 @@ def driver_width():
     return gates.WIDTH["nand2"] + gates.WIDTH["inv2"]
 
 
+# The periphery stands beside the array, in the array's own rows: the write port in a strip on the
+# left, the read port in a strip on the right, a row of gate groups each. An entry names a gate or the
+# stem of a group of gates (wdata0 for wdata0_inv to wdata0_outb). Rows count from the bottom of the
+# block; the first three hold the column slices under the array, the words follow, then the replica row.
+WRITE_STRIP = (
+    ("wclk", "we"),
+    ("waddr0", "wbusy"),
+    ("waddr1",),
+    ("waddr2",),
+    ("waddr3",),
+    ("wpre1_0", "wpre1_1", "wpre1_2"),
+    ("wpre1_3", "wpre0_0"),
+    ("wpre0_1", "wpre0_2"),
+    ("wpre0_3", "wgate"),
+    ("wpulse0", "wpulse1", "wpulse2", "wpulse3", "wpulse4"),
+    ("wrep",),
+) + tuple((f"wdata{bit}", f"wbl{bit}", f"wblb{bit}") for bit in range(design.RF_BITS))
+READ_STRIP = (
+    ("rdata0", "enable"),
+    ("rdata1", "rclk"),
+    ("rdata2", "pc"),
+    ("rdata3", "rep"),
+) + tuple((f"rdata{bit}",) for bit in range(4, design.RF_BITS)) + (
+    ("raddr0",),
+    ("raddr1",),
+    ("raddr2",),
+    ("raddr3",),
+    ("rpre0_0", "rpre0_1"),
+    ("rpre0_2", "rpre0_3"),
+    ("rpre1_0", "rpre1_1", "rpre1_2"),
+    ("rpre1_3",),
+)
+WRITE_STRIP_WIDTH = 33 * PITCH
+READ_STRIP_WIDTH = 30 * PITCH
+SLICE_ROWS = 3  # precharge next to the array, then keeper, then sense
+ROWS = SLICE_ROWS + design.RF_WORDS + 1  # the slices, the words and the replica row
+FIRST_WORD = SLICE_ROWS
+DATA_PORTS_ON_TOP = tuple(f"WDATA{bit}" for bit in range(design.RF_BITS))
+
+
+def left_array():
+    return EDGE + WRITE_STRIP_WIDTH + driver_width() + STRAP
+
+
+def right_strip():
+    return left_array() + array_width() + STRAP + driver_width()
+
+
 def total_width():
-    return EDGE + driver_width() + STRAP + array_width() + STRAP + driver_width() + EDGE
+    return right_strip() + READ_STRIP_WIDTH + EDGE
 
 
-WRITE_PREFIXES = ("w", "we_")
+def named(gate, entry):
+    return gate.name == entry or gate.name.startswith(entry + "_")
+
+
 COLUMN_STEMS = ("precharge", "keeper", "sense")
 
 
@@ -118,44 +158,47 @@ def slice_key(gate):
     return next(index for index, stem in enumerate(COLUMN_STEMS) if gate.name.startswith(stem))
 
 
-def groups(gate_list):
-    """Runs of gates that share the stem of their names (one latch, one predecoder), kept in a row."""
-    runs = []
-    for gate in gate_list:
-        stem = gate.name.split("_")[0]
-        if runs and runs[-1][0] == stem:
-            runs[-1][1].append(gate)
-        else:
-            runs.append((stem, [gate]))
-    return [run for _, run in runs]
+def strip_rows(write):
+    """The gates of one port's strip, row by row from the bottom, as WRITE_STRIP or READ_STRIP lists them."""
+    everything, _ = regfile.periphery()
+    left = [gate for gate in everything if gate.name.startswith(("w", "we_")) == write and column_of(gate) is None]
+    rows = []
+    for entries in WRITE_STRIP if write else READ_STRIP:
+        row = []
+        for entry in entries:
+            found = [gate for gate in left if named(gate, entry)]
+            if not found:
+                raise ValueError(f"no gate left for {entry} in the {'write' if write else 'read'} strip")
+            row += found
+            left = [gate for gate in left if gate not in found]
+        rows.append(row)
+    if left:
+        raise ValueError(f"gates in no strip row: {', '.join(gate.name for gate in left)}")
+    if len(rows) > ROWS:
+        raise ValueError(f"{len(rows)} strip rows in a block of {ROWS}")
+    return rows + [[] for _ in range(ROWS - len(rows))]
 
 
-def fill(gate_list, width):
-    """Gates in their order, in rows of at most width, a group split only where it alone is
-    wider than that. Every other row runs backwards, so one row's end sits over the next one's start."""
-    rows, current, used = [], [], 0.0
-    for run in groups(gate_list):
-        size = sum(gates.WIDTH[gate.kind] for gate in run)
-        if current and used + size > width + 1e-6:
-            rows.append(current)
-            current, used = [], 0.0
-        for gate in run:
-            step = gates.WIDTH[gate.kind]
-            if step > width + 1e-6:
-                raise ValueError(f"{gate.name} ({step} um) is wider than its {width} um row")
-            if current and used + step > width + 1e-6:
-                rows.append(current)
-                current, used = [], 0.0
-            current.append(gate)
-            used += step
-    if current:
-        rows.append(current)
-    return [row if index % 2 == 0 else row[::-1] for index, row in enumerate(rows)]
+def column_slices():
+    """Per array column, its slice gates by level: level 0 next to the array."""
+    everything, _ = regfile.periphery()
+    slices = {column: [] for column in range(design.RF_BITS + 1)}
+    for gate in everything:
+        column = column_of(gate)
+        if column is not None:
+            slices[column].append(gate)
+    levels = {column: sorted(gate_list, key=slice_key) for column, gate_list in slices.items()}
+    for column, gate_list in levels.items():
+        if len(gate_list) != SLICE_ROWS:
+            raise ValueError(f"column {column}: {len(gate_list)} slice gates, not one for each of {SLICE_ROWS} rows")
+    return levels
 
 
 def spread(plan, row, x0, width, row_gates):
     """Gates placed from x0 with the spare width shared out between them in whole pitches."""
     spare = multiple(snap(width - sum(gates.WIDTH[gate.kind] for gate in row_gates)))
+    if spare < 0:
+        raise ValueError(f"row {row}: {', '.join(gate.name for gate in row_gates)} are wider than {width} um")
     count = len(row_gates) + 1
     x = x0
     for position, gate in enumerate(row_gates):
@@ -164,126 +207,93 @@ def spread(plan, row, x0, width, row_gates):
     plan.filler(row, x, snap(x0 + width - x))
 
 
-def port_gates(write):
-    """The periphery gates of one port, split into control gates and the column slices."""
-    everything, _ = regfile.periphery()
-    control, slices = [], {column: [] for column in range(design.RF_BITS + 1)}
-    for gate in everything:
-        if gate.name.startswith(WRITE_PREFIXES) != write:
-            continue
-        column = column_of(gate)
-        if column is None:
-            control.append(gate)
-        else:
-            slices[column].append(gate)
-
-    # the low-address predecoders together, then the high ones, so each address net spans one group
-    def group(gate):
-        for index, stem in enumerate(("rpre0", "rpre1", "wpre0", "wpre1")):
-            if gate.name.startswith(stem):
-                return index % 2 + 1
-        return 0 if control.index(gate) < first_predecoder else 3
-    first_predecoder = next(index for index, gate in enumerate(control) if "pre0_" in gate.name or "pre1_" in gate.name)
-    return sorted(control, key=group), slices
-
-
-def periphery(plan, write, width):
-    """Control rows away from the array and column slices, each as wide as a bitcell, beside it. The
-    read port sits below the array, the write port above it. Returns the rows used."""
-    control, slices = port_gates(write)
-    control_rows = fill(control, snap(width - 2 * EDGE))
-    slice_rows = {column: fill(sorted(gate_list, key=slice_key), bitcell.WIDTH)
-                  for column, gate_list in slices.items()}
-    depth = max((len(rows) for rows in slice_rows.values()), default=0)
-    left_array = EDGE + driver_width() + STRAP
-
-    def control_row(row, row_gates):
-        plan.filler(row, 0.0, EDGE)
-        spread(plan, row, EDGE, snap(width - 2 * EDGE), row_gates)
-        plan.filler(row, width - EDGE, EDGE)
-
-    def slice_row(row, level):
-        plan.filler(row, 0.0, left_array)
-        for column, rows in slice_rows.items():
-            spread(plan, row, left_array + column * bitcell.WIDTH, bitcell.WIDTH, rows[level] if level < len(rows) else [])
-        plan.filler(row, left_array + array_width(), snap(width - left_array - array_width()))
-
-    # slice level 0 is the one next to the array; every control row gets a channel above it
-    if write:
-        for level in range(depth):
-            slice_row(plan.new_row(), level)
-        for row_gates in control_rows:
-            control_row(plan.new_row(), row_gates)
-            plan.new_channel()
-    else:
-        for row_gates in reversed(control_rows):
-            control_row(plan.new_row(), row_gates)
-            plan.new_channel()
-        for level in range(depth):
-            slice_row(plan.new_row(), depth - 1 - level)
-
-
-def array_rows(plan):
-    width = total_width()
-    drivers = regfile.row_drivers()
-    left_array = EDGE + driver_width() + STRAP
-    right_array = left_array + array_width()
-    first_row = len(plan.slots)
-    for word in range(design.RF_WORDS + 1):
-        row = plan.new_row()
-        x = plan.filler(row, 0.0, EDGE)
-        write_gates = [gate for gate in drivers[word] if gate.name.startswith("w")]
-        read_gates = [gate for gate in drivers[word] if not gate.name.startswith("w")]
-        if write_gates:
-            for gate in write_gates:
-                x = plan.gate(row, x, gate)
-        else:
-            x = plan.filler(row, x, driver_width())
-        x = plan.filler(row, x, STRAP)
-
-        for column in range(design.RF_BITS + 1):
-            view = plan.row_view(row, x)
-            if word == design.RF_WORDS:
-                block = bitcell.replica(view, active=True) if column == 0 else bitcell.filler(view)
-            elif column == 0:
-                block = bitcell.replica(view, active=False)
-            else:
-                block = bitcell.bitcell(view)
-            plan.cells.append((f"cell{word}_{column}", x, row, bitcell.WIDTH))
-            x += bitcell.WIDTH
-        x = plan.filler(row, x, STRAP)
-
-        # read drivers face the array from the right, drawn mirrored
-        x_end = width - EDGE
-        for gate in read_gates:
-            x_end -= gates.WIDTH[gate.kind]
-            plan.gate(row, snap(x_end), gate, mirror_x=True)
-        plan.filler(row, x, snap(x_end - x))
-        plan.filler(row, width - EDGE, EDGE)
-
-        # wordline straps from the drivers onto the array's tracks
-        for net, track_y, pad_x, edge_x in (
-            (f"wwl{word}", bitcell.WWL_Y, left_array - PITCH, left_array),
-            (f"rwl{word}" if word < design.RF_WORDS else "rwlr", bitcell.RWL_Y, right_array + PITCH, right_array),
-        ):
-            if word == design.RF_WORDS and net.startswith("wwl"):
-                continue
-            view = plan.row_view(row, 0.0)
-            y = view.y(track_y)
-            thickness = bitcell.TRACK
-            plan.drawing.centred("met1", pad_x, y, PAD, PAD)
-            plan.drawing.rect("met1", pad_x, y - thickness / 2, edge_x, y + thickness / 2)
-            plan.terminals.append(route.Terminal(net, row, pad_x, snap(y)))
-
-    # read bitlines leave through the bottom word's band, write bitlines through the top word's
+def slice_row(plan, row, level, slices):
+    x = plan.filler(row, EDGE + WRITE_STRIP_WIDTH, driver_width() + STRAP)
     for column in range(design.RF_BITS + 1):
-        x0 = left_array + column * bitcell.WIDTH
-        lines = [("rblr" if column == 0 else f"rbl{column - 1}", bitcell.RBL_X, first_row)]
+        spread(plan, row, x + column * bitcell.WIDTH, bitcell.WIDTH, [slices[column][level]])
+    plan.filler(row, x + array_width(), STRAP + driver_width())
+
+
+def array_row(plan, row, word, drivers):
+    write_gates = [gate for gate in drivers[word] if gate.name.startswith("w")]
+    read_gates = [gate for gate in drivers[word] if not gate.name.startswith("w")]
+    x = EDGE + WRITE_STRIP_WIDTH
+    if write_gates:
+        for gate in write_gates:
+            x = plan.gate(row, x, gate)
+    else:
+        x = plan.filler(row, x, driver_width())
+    x = plan.filler(row, x, STRAP)
+
+    for column in range(design.RF_BITS + 1):
+        view = plan.row_view(row, x)
+        if word == design.RF_WORDS:
+            bitcell.replica(view, active=True) if column == 0 else bitcell.filler(view)
+        elif column == 0:
+            bitcell.replica(view, active=False)
+        else:
+            bitcell.bitcell(view)
+        plan.cells.append((f"cell{word}_{column}", x, row, bitcell.WIDTH))
+        x += bitcell.WIDTH
+    x = plan.filler(row, x, STRAP)
+
+    # read drivers face the array from the right, drawn mirrored
+    x_end = right_strip()
+    for gate in read_gates:
+        x_end -= gates.WIDTH[gate.kind]
+        plan.gate(row, snap(x_end), gate, mirror_x=True)
+    plan.filler(row, x, snap(x_end - x))
+
+    # wordline straps from the drivers onto the array's tracks
+    for net, track_y, pad_x, edge_x in (
+        (f"wwl{word}", bitcell.WWL_Y, left_array() - PITCH, left_array()),
+        (f"rwl{word}" if word < design.RF_WORDS else "rwlr", bitcell.RWL_Y, left_array() + array_width() + PITCH,
+         left_array() + array_width()),
+    ):
+        if word == design.RF_WORDS and net.startswith("wwl"):
+            continue
+        view = plan.row_view(row, 0.0)
+        y = view.y(track_y)
+        plan.drawing.centred("met1", pad_x, y, PAD, PAD)
+        plan.drawing.rect("met1", pad_x, y - bitcell.TRACK / 2, edge_x, y + bitcell.TRACK / 2)
+        plan.terminals.append(route.Terminal(net, row, pad_x, snap(y)))
+
+
+def bitline_terminals(plan, write_rows):
+    """Read bitlines meet their slices' track in the row of word 0; each write bitline meets its driver
+    in the driver's own row, so the pair runs straight in from the strip."""
+    driver_row = {gate.name: row for row, row_gates in enumerate(write_rows) for gate in row_gates}
+    for column in range(design.RF_BITS + 1):
+        x0 = left_array() + column * bitcell.WIDTH
+        lines = [("rblr" if column == 0 else f"rbl{column - 1}", bitcell.RBL_X, FIRST_WORD)]
         if column:
-            top = first_row + design.RF_WORDS - 1
-            lines += [(f"wbl{column - 1}", bitcell.WBL_X, top), (f"wblb{column - 1}", bitcell.WBLB_X, top)]
+            bit = column - 1
+            for net, offset in ((f"wbl{bit}", bitcell.WBL_X), (f"wblb{bit}", bitcell.WBLB_X)):
+                band = driver_row[net]
+                if not FIRST_WORD <= band < FIRST_WORD + design.RF_WORDS:
+                    raise ValueError(f"the driver of {net} is in row {band}, beside no word")
+                lines.append((net, offset, band))
         for net, offset, band in lines:
             plan.terminals.append(route.Terminal(net, band, snap(x0 + offset), band * H + H / 2, kind="line"))
+
+
+def floorplan(plan):
+    write_rows, read_rows = strip_rows(True), strip_rows(False)
+    slices = column_slices()
+    drivers = regfile.row_drivers()
+    for row in range(ROWS):
+        plan.new_row()
+        plan.filler(row, 0.0, EDGE)
+        spread(plan, row, EDGE, WRITE_STRIP_WIDTH, write_rows[row])
+        if row < SLICE_ROWS:
+            slice_row(plan, row, SLICE_ROWS - 1 - row, slices)
+        elif row - FIRST_WORD <= design.RF_WORDS:
+            array_row(plan, row, row - FIRST_WORD, drivers)
+        else:
+            plan.filler(row, EDGE + WRITE_STRIP_WIDTH, snap(right_strip() - EDGE - WRITE_STRIP_WIDTH))
+        spread(plan, row, right_strip(), READ_STRIP_WIDTH, read_rows[row])
+        plan.filler(row, right_strip() + READ_STRIP_WIDTH, EDGE)
+    bitline_terminals(plan, write_rows)
 
 
 def supply_straps(drawing, plan, width):
@@ -302,22 +312,22 @@ def regfile_layout():
     plan = Floorplan(drawing)
     width = total_width()
     multiple(width)
-    periphery(plan, False, width)
-    array_rows(plan)
-    periphery(plan, True, width)
-    total_rows = len(plan.slots)
+    floorplan(plan)
 
     bands = plan.bands()
-    top = snap(total_rows * H + 0.24)
-    edges = {port: (top if port.startswith("W") else -0.24) for port in regfile.PORTS if port not in ("VDD", "VSS")}
-    # bitline columns drop straight under their lines, predecoder columns rise from their drivers
+    top = snap(ROWS * H + 0.24)
+    edges = {port: (top if port in DATA_PORTS_ON_TOP else -0.24) for port in regfile.PORTS if port not in ("VDD", "VSS")}
+    # bitline columns drop straight under their lines; predecoder columns stand by the row drivers they feed
     anchors = {terminal.net: terminal.x for terminal in plan.terminals if terminal.kind == "line"}
-    drivers = {gate.output: gate for gate in regfile.periphery()[0]}
+    outputs = {gate.output: gate for gate in regfile.periphery()[0]}
     for terminal in plan.terminals:
-        gate = drivers.get(terminal.net)
-        if gate and ("pre0_" in terminal.net or "pre1_" in terminal.net or terminal.net.startswith("rep_delay")) \
-                and terminal.band in plan.gate_rows.get(gate.name, ()):
-            anchors[terminal.net] = terminal.x
+        gate = outputs.get(terminal.net)
+        if gate and gate.name.startswith("sense") and terminal.band in plan.gate_rows[gate.name]:
+            anchors[terminal.net] = terminal.x  # the sense output rises from its own slice
+    for gate in outputs.values():
+        if "pre0_" in gate.output or "pre1_" in gate.output:
+            if not gate.output.endswith("_b"):
+                anchors[gate.output] = EDGE + WRITE_STRIP_WIDTH if gate.output.startswith("w") else right_strip()
     result = route.route(plan.terminals, bands, edges=edges, left=EDGE + PITCH, right=width - EDGE - PITCH,
                          anchors=anchors)
     route.draw(drawing, result)
