@@ -7,11 +7,13 @@ the design review of the architecture. The second holds four cases of a later
 review of the plan, SR-1 to SR-4. The third holds the cases that our own
 measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to the end of step 3 of the plan's order of work. The
-cell regfile (our own 8T cell in a 16x8 array with its periphery) passes DRC,
-LVS and extraction, and on its extracted netlist rf_read meets the row
-read_access and the own rows read_hold and read_transitions, and rf_pattern
-meets the row pattern, with the faults open_read_bitline and
+The status refers to the first part of step 4 of the plan's order of work,
+in which regfile was redrawn with its periphery beside the array (61.08 x
+92.66 um), so that it is no taller than mac. The cell regfile (our own 8T
+cell in a 16x8 array with its periphery) passes DRC, LVS and extraction and
+meets the own row regfile_height. On its extracted netlist rf_read meets the
+row read_access and the own rows read_hold and read_transitions, and
+rf_pattern meets the row pattern, with the faults open_read_bitline and
 alias_write_address. In step 2 the cell
 mac (the row with its replica units, the switch boxes, the gm2/gm3
 compensation with its trim, the reset and the capacitors) passes DRC, LVS and
@@ -222,8 +224,13 @@ Plan review findings
        2.0 pF), 4,988 um2 of capm in all, with nothing under them. DRC of mac
        passes in Magic's full rules and the KLayout deck, and
        tests/test_layout_mac.py checks the short sides and the empty space
-       under the plates from the drawn GDS. The area row stays open for step
-       4.
+       under the plates from the drawn GDS. In step 4 the register file was
+       redrawn with its periphery beside the array. Sign-off measured it at
+       61.08 x 92.66 um (5,660 um2) in run S3 of the register-file report
+       (``signoff run signoff/meridian.toml`` at 44f24b3, 2026-12-23), with
+       mac at 151.99 x 101.25 um. With tapreg's 800 um2 and 2,000 um2 of
+       seams the tile comes to about 240.7 x 101.25 um (24,373 um2). The
+       area row stays open until the tile is drawn.
    * - DR-13
      - The trim cannot hold the gain at ff without losing stability when cold
      - With the first unit (PMOS 0.42/0.35 um) at ff and 1.47 V, r = g_node /
@@ -448,6 +455,12 @@ Plan review findings
        54.3 min wall and 103.5 CPU min (3.7 min of unit tests, the spec check
        27.1 min, the faults 22.7 min), under the 60-minute limit by 5.7 min.
        The steps to come must find their time in this margin or cut more.
+       After the register file was redrawn beside its array, ``signoff run
+       signoff/meridian.toml`` at 44f24b3 (S3 of the register-file report,
+       8 cores, nothing else running) took 24.9 min wall and 88.6 CPU min,
+       with 109.9 summed run minutes: rf_read 8.0, rf_pattern 21.9,
+       open_read_bitline_pattern 26.3 and alias_write_address 30.7, the
+       rest within 1 minute of S2.
    * - DR-22
      - No bench sees the B skew under its real load
      - B3 drives eight switch slices and B0 one. With equal minimum drivers

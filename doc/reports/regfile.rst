@@ -94,24 +94,169 @@ column and 1,442 in the periphery.
 Layout
 ------
 
-The layout generator (meridian_mac/layout/regfile.py) places everything in
+The layout generator (meridian_mac/layout/regfile.py) places every cell in
 rows 4.6 um high, neighbours mirrored so that they share rails and taps. The
-array is 16 rows of 8 cells and the replica column, with the active replica
-in a row of its own above the words, so its wordline crosses every column.
-Write row drivers face the array from the left and read row drivers from the
-right, in the array's own rows. The read periphery sits below the array and
-the write periphery above it. Precharge, keeper and sense of each column sit
-in a slice of the column's width right under it, which keeps RBL at 27 to
-35 fF. The rest of each port fills rows of control gates, each with an empty
-channel row above it for wiring.
+block is 20 rows high. The 16 words take rows 3 to 18, each with its 8 cells
+and a dummy stack of the replica column, and the active replica sits alone in
+row 19, so its wordline crosses every column. Precharge, keeper and sense of
+each column sit in rows 2, 1 and 0, in a slice of the column's width right
+under it. Write row drivers face the array from the left and read row drivers
+from the right, in the array's own rows.
+
+The rest of each port stands beside the array in the same rows, the write
+port in a strip 15.18 um wide on the left and the read port in one 13.8 um
+wide on the right. Each strip row holds whole gate groups, as WRITE_STRIP and
+READ_STRIP list them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Write strip
+     - Read strip
+   * - 0 to 3
+     - WCLK buffers and the WE latch, then the WADDR0 to WADDR2 latches
+       (wbusy beside WADDR0)
+     - RDATA0 to RDATA3 output latches, beside the enable gate, the RCLK
+       buffers, the precharge buffers and the replica predecoder
+   * - 4 to 7
+     - WADDR3 latch and the predecoders
+     - RDATA4 to RDATA7 output latches
+   * - 8 to 10
+     - the last predecoder with the write gate, the write pulse stages, the
+       write replica
+     - RADDR0 to RADDR2 latches
+   * - 11 to 18
+     - WDATA0 to WDATA7, each latch with its two bitline drivers
+     - RADDR3 latch in row 11 and the predecoders in rows 12 to 15; rows
+       16 to 18 are empty
+   * - 19
+     - empty
+     - empty
+
+Write data bit b sits in row 11 + b, the row of word 8 + b, so its bitline
+pair runs on metal 3 from its drivers straight into its column. The output
+latches sit at the foot of the read strip, next to the sense gates.
 
 Wiring is over the cells (meridian_mac/layout/route.py). Each pin's met1 pad
 takes a via and a met2 stub to a met3 track over its own row, so no stub
 leaves its row, and a net that joins rows or leaves the block gets one met4
-column. The array's bitlines and wordlines are met2 and met1 inside the
-cells. Ports are labelled on met4 at the edge of their port (read port at
-the bottom, write port at the top), and VDD and VSS on the met2 supply
-straps at both sides. The outline is 32.1 um by 249.0 um (with the nwell overhang), or 7,992 um2.
+column. Every row is its own wiring band of seven tracks. The array's
+bitlines and wordlines are met2 and met1 inside the cells. Ports are labelled
+on met4, WDATA at the top edge and every other signal at the bottom edge, and
+VDD and VSS on the met2 supply straps at both sides.
+
+.. figure:: regfile_floorplan.png
+   :width: 60%
+
+   regfile as drawn, rendered from build/gds/regfile.gds by
+   scripts/plot_floorplan.py, with the generator's regions outlined.
+
+Outline
+~~~~~~~
+
+Sign-off measures the outline on the drawn GDS, nwell overhang included
+(S3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - periphery above and below the array (S2)
+     - 32.1
+     - 249.0
+     - 7,992
+   * - periphery beside the array (S3)
+     - 61.08
+     - 92.66
+     - 5,660
+
+The own row regfile_height (at most 101.25 um, the MAC's height) keeps the
+height from growing back. The old layout spent 17 of its 54 rows on wiring
+channels above its control rows. The strips need none, and their gates fill
+75 % of the write strip and 56 % of the read strip.
+
+The tile holds mac, tapreg and regfile side by side at the MAC's height of
+101.25 um. With the area row's other budgets (tapreg 800 um2, seams, straps
+and pins 2,000 um2) this register file allows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Width at 101.25 um (um)
+     - Area in the tile (um2)
+   * - mac, 151.99 x 101.25 um
+     - 151.99
+     - 15,389
+   * - regfile, 61.08 x 92.66 um
+     - 61.08
+     - 6,184
+   * - tapreg
+     - 7.90
+     - 800
+   * - seams, supply straps and pins
+     - 19.75
+     - 2,000
+   * - tile outline
+     - 240.7
+     - 24,373
+
+That is 5,627 um2 inside the area row (30,000 um2), before the MAC is
+compacted. The register file leaves 8.6 um of the tile's height free, and
+the tile may place it mirrored, so that the read strip and RDATA face tapreg.
+
+Read bitlines
+~~~~~~~~~~~~~
+
+Each RBL runs in its column's met2 through the 16 word rows and takes a
+met4 column down to its slice. Its load, from the extracted netlist (wiring
+with every capacitor counted to ground, plus the gate and drain capacitance
+of its devices at the hand estimate's figures per um), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Periphery above and below (fF)
+     - Periphery beside (fF)
+   * - rblr (replica)
+     - 27.8
+     - 25.0
+   * - rbl0
+     - 32.1
+     - 29.3
+   * - rbl1
+     - 31.4
+     - 29.4
+   * - rbl2
+     - 32.7
+     - 29.8
+   * - rbl3
+     - 32.3
+     - 29.9
+   * - rbl4
+     - 31.3
+     - 30.1
+   * - rbl5
+     - 32.0
+     - 30.6
+   * - rbl6
+     - 32.1
+     - 30.3
+   * - rbl7
+     - 31.3
+     - 29.8
+
+The figures come from ``signoff extract signoff/meridian.toml regfile`` at
+commits 73c602c (before) and 44f24b3, read by ``net_capacitance`` of
+tests/test_access_hand.py (R8). Each bitline is 2.3 to 2.8 fF lighter, all of
+it in the wiring. We have not traced which wires account for it. The earlier text
+of this note gave 27 to 35 fF for the old layout, which this reading puts at
+27.8 to 32.7 fF.
 
 Read timing
 -----------
@@ -129,33 +274,44 @@ extra_transitions.
    :header-rows: 1
 
    * - Corner
-     - access_ns
-     - hold_ns
-     - extra_transitions
+     - access_ns, S2
+     - access_ns, S3
+     - hold_ns, S2
+     - hold_ns, S3
    * - tt
      - 2.517
+     - 2.487
      - 2.349
-     - 0
+     - 2.284
    * - ss
      - 3.732
+     - 3.667
      - 3.442
-     - 0
+     - 3.353
    * - ff_cold
      - 1.768
+     - 1.744
      - 1.658
-     - 0
+     - 1.622
    * - ff_hot
      - 1.730
+     - 1.717
      - 1.610
-     - 0
+     - 1.566
    * - tt at 1.2 V
      - 4.001
+     - 3.872
      - 3.615
-     - 0
+     - 3.551
 
-The row read_access (at most 4 ns) is met with 0.27 ns to spare at ss. Our
-own rows read_hold (at least 1 ns) and read_transitions (0) are met at every
-corner. The stretch row read_access_1v2 misses by 1 ps at 1.2 V.
+S2 ran on the periphery above and below the array, S3 on the periphery
+beside it. extra_transitions is 0 in every run of both. The row read_access
+(at most 4 ns) is met with 0.33 ns to spare at ss, and our own rows
+read_hold (at least 1 ns) and read_transitions (0) at every corner. The
+redraw is 1 to 3 % faster everywhere and holds RDATA 1 to 4 % less long, and
+the stretch row read_access_1v2 is now met at tt and 1.2 V (3.872 ns). At ss
+and 1.2 V, outside CI, rf_read still fails, because RDATA7 has not settled at
+the end of the read of word 9 (R9).
 
 Write-then-read pattern
 -----------------------
@@ -217,44 +373,58 @@ that ignores WE. This is BF-11 of the project's design review table.
 
    * - Corner
      - bit_errors
-     - margin_v (V)
+     - margin_v, S2 (V)
+     - margin_v, S3 (V)
    * - tt
      - 0
      - 0.680
+     - 0.686
    * - ss
      - 0
      - 0.644
+     - 0.653
    * - ff_cold
      - 0
      - 0.720
+     - 0.726
    * - ff_hot
      - 0
      - 0.716
+     - 0.724
    * - tt at 1.2 V
      - 0
      - 0.582
+     - 0.588
 
-The figures come from the sign-off run S2. The row pattern (no bit wrong) is
-met at every corner, and the stretch row pattern_1v2 at tt. At 1.2 V the bench was also run at ss, ff_cold and ff_hot
-(R4, outside CI). ff_cold and ff_hot read every bit right, but ss reads bit 0
-of words 2, 6, 10 and 14 wrong in both passes (8 bits). There the read takes
-4.5 to 5.2 ns, longer than the 4.5 ns high phase of RCLK, and the output
-latch closes first. Words whose low address bits are 10 are the slowest.
+The row pattern (no bit wrong) is met at every corner in S2 and in S3, and
+the stretch row pattern_1v2 at tt. At 1.2 V the bench was also run at ss,
+ff_cold and ff_hot on the periphery above and below the array (R4, outside
+CI). ff_cold and ff_hot read every bit right, but ss reads bit 0 of words 2,
+6, 10 and 14 wrong in both passes (8 bits). There the read takes 4.5 to 5.2
+ns, longer than the 4.5 ns high phase of RCLK, and the output latch closes
+first. Words whose low address bits are 10 are the slowest. On the periphery
+beside the array ss at 1.2 V reads 7 bits wrong (R9), now one high bit (5,
+6 or 7) of each odd word from 1 to 13 in the first pass, where that bit rises
+from the word read before. The cause is the same, and it is left to the
+corner crossings.
 
 Faults
 ~~~~~~
 
 Sign-off plants each fault in a copy of the project and runs rf_pattern on
-that copy's extracted netlist at the four corners (S2):
+that copy's extracted netlist at the four corners (S2, and S3 with both
+patches drawn again for the new layout):
 
 - open_read_bitline cuts the metal-2 read bitline of bit 3 between the rows
   of words 7 and 8, in the layout alone. LVS fails, and rf_pattern reads
   bit 3 of words 8 to 15 wrong in the complement pass, where the stored 0
-  should discharge the bitline: 9 bits at every corner.
+  should discharge the bitline: 9 bits at every corner in both runs. The
+  cut lies on the row edge between words 7 and 8 in both layouts, and the
+  slices still meet the bitline in the row of word 0.
 - alias_write_address ties the WADDR3 input of the write predecoders to VDD
   in the schematic and the layout, so every write also lands in the word
   eight addresses away. DRC and LVS pass, and rf_pattern reads 66 bits wrong
-  at every corner.
+  at every corner in both runs.
 
 The first runs of the two patched copies, at tt alone (R5), gave the same
 counts.
@@ -407,8 +577,9 @@ Weak points
   2026-12-23), so the schematic alone would fail read_hold. Nine replica
   delay stages give 1.34 ns of hold on the schematic, but would take the
   extracted access at ss past 4 ns. The extracted block is what sign-off
-  judges, and it holds for 1.61 ns. A layout with much shorter wires must
-  get its replica delay back.
+  judges, and it holds for 1.61 ns (S2) and, with the periphery beside the
+  array, 1.57 ns (S3). A layout with much shorter wires must get its
+  replica delay back.
 - The replica's predecoder gate takes the read clock on its input nearest the
   output, while the data predecoders take it on the input nearest VSS. The
   replica therefore runs a little ahead of the data rows it copies. No read
@@ -516,4 +687,16 @@ Runs
      - the deck that signoff wrote for rf_pattern at tt in R4, with the
        committed stimulus, run by ngspice 45 on one core with signoff's
        start-up file (one thread), once for each setup, 2026-12-23
+   * - S3
+     - ``signoff run signoff/meridian.toml`` in the project at commit
+       44f24b3 (periphery beside the array), 2026-12-23, 8 cores with
+       nothing else running, 24.9 min wall, 88.6 CPU min, SIGNOFF OPEN
+       with all seven fault entries caught
+   * - R8
+     - ``signoff extract signoff/meridian.toml regfile`` in clones at
+       73c602c and 44f24b3, read by ``net_capacitance`` of
+       tests/test_access_hand.py, 2026-12-23
+   * - R9
+     - ``signoff sim signoff/meridian.toml rf_read rf_pattern --corner ss
+       --at vdd=1.2 --samples 0 -j 2`` at commit 44f24b3, 2026-12-23
 

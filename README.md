@@ -6,7 +6,7 @@ Two cells of the release are built: the MAC (`mac`) and the register file (`regf
 
 `mac` is made of blocks that are cells of their own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. The bench `mac_gain` chooses the gm3 trim code at each corner and meets the gain and current rows, `mac_inl` meets the INL and DNL rows, and `mac_window` gives the window's offset, gain and reset residue. Both transient benches integrate at the code that the trim search of their own run chooses. The reports are `doc/reports/mac.rst`, `trim.rst`, `window.rst` and `unit_op.rst`.
 
-`regfile` holds 16 words of 8 bits in our own 8T cell, with a write port clocked by WCLK and a read port clocked by RCLK (period 6.25 ns, high for 4.5 ns). `rf_read` meets the read_access row and our own rows read_hold and read_transitions, and `rf_pattern` writes every word, reads it back twice (once with its complement) and meets the pattern row with no bit read wrong. The report is `doc/reports/regfile.rst`, with the setup and hold times of its inputs in `regfile_setup_hold.rst`.
+`regfile` holds 16 words of 8 bits in our own 8T cell, with a write port clocked by WCLK and a read port clocked by RCLK (period 6.25 ns, high for 4.5 ns). `rf_read` meets the read_access row and our own rows read_hold and read_transitions, and `rf_pattern` writes every word, reads it back twice (once with its complement) and meets the pattern row with no bit read wrong. Its periphery stands in two strips beside the array, so it is 61.08 x 92.66 um, no taller than `mac`. The report is `doc/reports/regfile.rst`, with the setup and hold times of its inputs in `regfile_setup_hold.rst`.
 
 Everything else of the release is listed in `signoff/pending`, which `make` prints before sign-off.
 
@@ -46,6 +46,7 @@ The rows that sign-off judges on the two cells:
 | read_access | regfile | rf_read | at most 4 ns |
 | read_hold, read_transitions (own) | regfile | rf_read | at least 1 ns, no extra RDATA edge |
 | pattern | regfile | rf_pattern | no bit read wrong |
+| regfile_height (own) | regfile | layout | at most 101.25 um, the height of mac |
 
 ## Commands
 
@@ -91,4 +92,5 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 | `benches/` | ngspice decks for sign-off and characterisation |
 | `signoff/` | configuration, limits and the pending list; `characterisation.toml` adds the study benches and the crossings for `signoff sim` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted patches |
+| `scripts/plot_floorplan.py` | renders regfile's GDS with its floorplan regions to the PNG of its report (`.venv/bin/python scripts/plot_floorplan.py build/gds/regfile.gds doc/reports/regfile_floorplan.png`) |
 | `doc/` | design review and reports |
