@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 VENV_HDL := .venv-hdl21
-CELLS := gm_unit gm_row switch_slice switch_boxes trim_cell compensation reset mac regfile
+CELLS := gm_unit gm_row switch_slice switch_boxes trim_cell compensation reset mac regfile tapreg
 
 
 .PHONY: all build netlists layouts signoff test unit venvs clean

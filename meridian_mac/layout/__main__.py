@@ -1,9 +1,9 @@
 import sys
 from pathlib import Path
 
-from . import gm, mac, regfile, reset, switches, trim
+from . import gm, mac, regfile, reset, switches, tapreg, trim
 
-CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS, **regfile.CELLS}
+CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS, **regfile.CELLS, **tapreg.CELLS}
 
 
 def main(argv):

@@ -6,8 +6,9 @@ import hdl21 as h
 from .gm import CELLS as GM_CELLS
 from .mac import CELLS as MAC_CELLS
 from .regfile import CELLS as REGFILE_CELLS
+from .tapreg import CELLS as TAPREG_CELLS
 
-CELLS = {**GM_CELLS, **MAC_CELLS, **REGFILE_CELLS}
+CELLS = {**GM_CELLS, **MAC_CELLS, **REGFILE_CELLS, **TAPREG_CELLS}
 
 
 def main(argv=None):
