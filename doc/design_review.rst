@@ -7,9 +7,11 @@ the design review of the architecture. The second holds four cases of a later
 review of the plan, SR-1 to SR-4. The third holds the cases that our own
 measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to the first part of step 4 of the plan's order of work,
-in which regfile was redrawn with its periphery beside the array (61.08 x
-92.66 um), so that it is no taller than mac. The cell regfile (our own 8T
+The status refers to the first two parts of step 4 of the plan's order of
+work. regfile was redrawn with its periphery beside the array (61.08 x 92.66
+um), so that it is no taller than mac, and tapreg was built: it passes DRC,
+LVS and extraction, tapreg_taps meets the own rows tap_errors and
+trim_errors, and the fault nsel_latch_only is caught. The cell regfile (our own 8T
 cell in a 16x8 array with its periphery) passes DRC, LVS and extraction and
 meets the own row regfile_height. On its extracted netlist rf_read meets the
 row read_access and the own rows read_hold and read_transitions, and
@@ -83,7 +85,13 @@ Plan review findings
      - Trim register in tapreg, preset to 111 by PRESETN (never by RST) and
        loaded from word 15 by TLOAD.
      - tapreg power-up case and the tile bench
-     - Open, step 4
+     - Covered in tapreg: both latches of each trim bit are forced to 1 by
+       PRESETN on a NAND3, and the trim register loads only from a read
+       taken with TLOAD. tapreg_taps holds PRESETN low over two trim loads
+       of 000 and reads 111 until word 15 is loaded with TLOAD, then 101, with
+       trim_errors = 0 at every corner (T1 of the tap-register report). The
+       power-up case with split supplies is still to run with the crossings
+       (DR-23).
    * - DR-4
      - Switch settling depends on the code
      - With equal gates in every switch box, bit 3 settles with tau = 0.6 ns
@@ -384,7 +392,15 @@ Plan review findings
        the multiplexer. Benches store the trim code 101. The planned fault
        becomes the latch without its second half.
      - tapreg_taps at every corner, and the fault nsel_latch_only
-     - Open, step 4 (tapreg)
+     - Covered in tapreg. tapreg_taps plays all 24 taps in order with
+       tap_errors = 0 at every corner (T1 of the tap-register report), with
+       RDATA that holds the old word only to 1.0 ns after each edge. The
+       fault nsel_latch_only, the latch without its second half in both
+       schematic and layout, passes LVS and gives tap_errors = 9 at tt and 11
+       at ss (T2), the pairs played swapped as found here. The setup and hold
+       of RDATA, NSEL and TLOAD are in the note "Setup and hold of the tapreg
+       inputs": the tap register holds 0.81 to 1.37 ns inside the clock to
+       output of the select flip-flop and multiplexer.
    * - DR-21
      - The CI estimate is far past its line once rf_pattern and the tile come
      - At step 3 the sign-off summed 80 CPU minutes on a quiet machine and
@@ -472,7 +488,12 @@ Plan review findings
        MAC's B inputs, labelled in the tile's top cell, with an own row of
        50 ps.
      - tile_window b_skew_ps at every corner
-     - Open, step 4 (tile)
+     - Open, step 4 (tile). tapreg's drivers take 1, 2, 4 and 8 fingers for
+       1, 2, 4 and 8 slices. Driving the extracted switch_boxes in
+       tapreg_taps, the B edges at one RCLK edge still spread by 69 to 222
+       ps (ff_cold to ss, T1 of the tap-register report), rising and falling
+       edges together, so the drivers are to be balanced in the tile against
+       the 50 ps row.
    * - DR-23
      - Split supplies power the MAC up at its least stable trim code
      - With VDDA up and VDDD not, TRIM[2:0] sit at 0 V, which is k = 0 and
@@ -567,7 +588,13 @@ built, and the fix suggested by the review is one way to meet it.
        taps from the register file through tapreg to B[3:0] and check their
        order.
      - blocks a requirement
-     - Not built yet, listed in signoff/pending
+     - Partly covered in tapreg. The port table states that NSEL and TLOAD are
+       presented with RADDR and taken at the same edge, and each passes a
+       flip-flop on RCLK, so the select of read n is applied at edge n + 1,
+       where the word of read n is loaded. tapreg_taps plays the 24 taps
+       through tapreg to B[3:0] in order (T1 of the tap-register report). The
+       register file's own transistors are not in that bench, and the run of
+       the taps from the register file itself is tile_window's.
    * - SR-4
      - dyn_err_lsb halves or cancels the error it is meant to catch
      - mac_inl takes its LSB from 12.5 ns integrations, which span two

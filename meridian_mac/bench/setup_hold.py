@@ -110,21 +110,23 @@ def check_schedule():
 
 
 # DECK
-def clock_points():
+def clock_points(edges=None, stop=None):
+    edges, stop = edges or EDGES_NS, stop or STOP_NS
     points = [(0.0, "0")]
-    for edge in EDGES_NS:
+    for edge in edges:
         points += [(edge - EDGE_NS / 2, "0"), (edge + EDGE_NS / 2, "{vdd}")]
         points += [(edge + HIGH_NS - EDGE_NS / 2, "{vdd}"), (edge + HIGH_NS + EDGE_NS / 2, "0")]
-    return [(f"{time:g}n", level) for time, level in points + [(STOP_NS, "0")]]
+    return [(f"{time:g}n", level) for time, level in points + [(stop, "0")]]
 
 
-def bus_points(bus, bit):
+def bus_points(bus, bit, edges=None, stop=None):
+    edges, stop = edges or EDGES_NS, stop or STOP_NS
     level = [f"{{vdd*bit({bus}_{index}, {bit})}}" for index in (1, 2, 3)]
     points = [("0", level[0])]
-    for index, edge in enumerate(EDGES_NS):
+    for index, edge in enumerate(edges):
         for side, after in ((-1, index), (1, index + 1)):
             points.append((f"{{{edge:g}n + {bus}_delay*1p {'-' if side < 0 else '+'} {EDGE_NS / 2:g}n}}", level[after]))
-    return points + [(f"{STOP_NS:g}n", level[2])]
+    return points + [(f"{stop:g}n", level[2])]
 
 
 def pwl_lines(name, node, points, per_line=4):
@@ -218,16 +220,19 @@ def judge_lines():
     return lines
 
 
-def control_lines():
+def control_lines(setups=None, judge=None):
+    """The search over every sweep; setups holds the lines that start each sweep and judge the lines that
+    check one run, by default those of the register file."""
+    setups = [sweep_setup(number, sweep) for number, sweep in enumerate(SWEEPS)] if setups is None else setups
     low, high = OFFSET_RANGE_PS
     lines = [".control", f"let coarse = {COARSE_PS}", f"let fine = {FINE_PS}"]
     # A vector that a let first makes after a run lives in that run's plot and goes with destroy all, so
     # the search state is made here, in the constant plot.
     state = ("sign", "offset", "delay", "phase", "passed", "first_passed", "direction", "pass_side", "fail_side")
     lines += [f"let {name} = 0" for name in state]
-    lines += ["let sweep = 0", f"while sweep lt {len(SWEEPS)}"]
-    for number, sweep in enumerate(SWEEPS):
-        lines += sweep_setup(number, sweep)
+    lines += ["let sweep = 0", f"while sweep lt {len(setups)}"]
+    for setup in setups:
+        lines += setup
     lines += [
         "",
         "  * coarse steps from the start towards the boundary, then fine steps back from the coarse pass",
@@ -240,7 +245,7 @@ def control_lines():
         "    run",
         "    linearize",
     ]
-    lines += judge_lines()
+    lines += judge_lines() if judge is None else judge
     lines += [
         "    let passed = wrong eq 0",
         "    destroy all",
@@ -286,7 +291,8 @@ def deck():
 
 
 # SWEEP RESULTS
-LINE = re.compile(r"sweep\s+(\S+)\s+(-?\d+)\s+(pass|fail)((?:\s+\d+){%d})" % RF_BITS)
+def line_pattern(width):
+    return re.compile(r"sweep\s+(\S+)\s+(-?\d+)\s+(pass|fail)((?:\s+\d+){%d})" % width)
 
 
 @dataclass(frozen=True)
@@ -299,16 +305,18 @@ class Point:
         return not any(self.wrong)
 
 
-def read_sweeps(text):
+def read_sweeps(text, names=SWEEPS, width=RF_BITS):
+    """The points of every sweep in run.log, by default those of the register file."""
+    pattern = line_pattern(width)
     sweeps = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.lstrip().startswith("sweep"):
             continue
-        match = LINE.fullmatch(line.strip())
+        match = pattern.fullmatch(line.strip())
         if not match:
-            raise SetupHoldError(f"line {number} is not 'sweep NAME OFFSET pass|fail' and {RF_BITS} counts: {line.strip()!r}")
+            raise SetupHoldError(f"line {number} is not 'sweep NAME OFFSET pass|fail' and {width} counts: {line.strip()!r}")
         name, offset, verdict, counts = match[1], int(match[2]), match[3], tuple(int(word) for word in match[4].split())
-        if name not in SWEEPS:
+        if name not in names:
             raise SetupHoldError(f"line {number}: there is no sweep {name}")
         point = Point(offset, counts)
         if (verdict == "pass") != point.passed:

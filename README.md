@@ -2,11 +2,13 @@
 
 meridian-mac is a Python library of SKY130 layout primitives and the mixed-signal blocks built from them. The first release holds a 4-bit inverter-transconductor MAC (tap weights 1, -2, 4 and 8, sign-twisting switch boxes, gm2/gm3 compensation with a 3-bit trim, integration capacitors with reset) and a 16x8 dual-port register file of our own 8T cell, at 1.4 V.
 
-Two cells of the release are built: the MAC (`mac`) and the register file (`regfile`). Both pass DRC, LVS and extraction in sign-off, and every bench below runs on their extracted netlists.
+Three cells of the release are built: the MAC (`mac`), the register file (`regfile`) and the tap and trim registers between them (`tapreg`). All three pass DRC, LVS and extraction in sign-off, and every bench below runs on their extracted netlists.
 
 `mac` is made of blocks that are cells of their own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. The bench `mac_gain` chooses the gm3 trim code at each corner and meets the gain and current rows, `mac_inl` meets the INL and DNL rows, and `mac_window` gives the window's offset, gain and reset residue. Both transient benches integrate at the code that the trim search of their own run chooses. The reports are `doc/reports/mac.rst`, `trim.rst`, `window.rst` and `unit_op.rst`.
 
 `regfile` holds 16 words of 8 bits in our own 8T cell, with a write port clocked by WCLK and a read port clocked by RCLK (period 6.25 ns, high for 4.5 ns). `rf_read` meets the read_access row and our own rows read_hold and read_transitions, and `rf_pattern` writes every word, reads it back twice (once with its complement) and meets the pattern row with no bit read wrong. Its periphery stands in two strips beside the array, so it is 61.08 x 92.66 um, no taller than `mac`. The report is `doc/reports/regfile.rst`, with the setup and hold times of its inputs in `regfile_setup_hold.rst`.
+
+`tapreg` loads, at every rising edge of RCLK, the nibble of RDATA that NSEL picked one read earlier onto B[3:0], and loads TRIM[2:0] from the read that TLOAD marks; PRESETN low sets TRIM to 111. `tapreg_taps` plays the 24 taps and the trim load through it with the register file's worst-case RDATA timing and meets our own rows tap_errors and trim_errors. The report is `doc/reports/tapreg.rst`, with the setup and hold times of its inputs in `tapreg_setup_hold.rst`.
 
 Everything else of the release is listed in `signoff/pending`, which `make` prints before sign-off.
 
@@ -34,7 +36,20 @@ The register file's ports:
 | RDATA0 to RDATA7 | output | read data; holds the previous word for at least 1 ns after RCLK rises, then changes once to the new word |
 | VDD, VSS | supply | 1.4 V and ground |
 
-The rows that sign-off judges on the two cells:
+The tap and trim registers' ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| RDATA0 to RDATA7 | input | read data of the register file |
+| RCLK | input | read clock; tapreg loads on its rising edge |
+| NSEL | input | nibble select, presented with RADDR and taken at the same edge (0 picks bits 3:0) |
+| TLOAD | input | presented with RADDR = 15, loads TRIM from that read |
+| PRESETN | input | sets TRIM to 111 while low, asynchronously; release it with TLOAD low at the edge before |
+| B0 to B3 | output | tap code to the MAC |
+| TRIM0 to TRIM2 | output | trim code to the MAC |
+| VDD, VSS | supply | 1.4 V and ground |
+
+The rows that sign-off judges on the three cells:
 
 | Row | Cell | Bench | Limit |
 |---|---|---|---|
@@ -47,6 +62,7 @@ The rows that sign-off judges on the two cells:
 | read_hold, read_transitions (own) | regfile | rf_read | at least 1 ns, no extra RDATA edge |
 | pattern | regfile | rf_pattern | no bit read wrong |
 | regfile_height (own) | regfile | layout | at most 101.25 um, the height of mac |
+| tap_errors, trim_errors (own) | tapreg | tapreg_taps | no tap or trim code wrong in any sub-interval |
 
 ## Commands
 
@@ -82,12 +98,14 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 | `meridian_mac/netlist/` | Hdl21 generators |
 | `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates) and the block generators |
 | `meridian_mac/regfile.py` | the register file's gate kinds and nets, read by both generators |
+| `meridian_mac/tapreg.py` | tapreg's gates and nets, in the register file's gate kinds, read by both generators |
 | `meridian_mac/bench/` | stimulus writers and the readers of bench output that print figures for sign-off |
 | `meridian_mac/bench/files.py` | reading of the "name = number" files that decks write, shared by the readers |
 | `meridian_mac/bench/stimulus.py`, `measure.py` | the RST and B[3:0] schedules of mac_inl and mac_window; INL, DNL, dynamic error, window gain and reset residue |
 | `meridian_mac/bench/trim.py` | the trim-code choice from mac_gain's table, run after each mac_gain run and inside mac_inl and mac_window |
 | `meridian_mac/bench/rf_stimulus.py`, `readout.py` | rf_read's schedule; read access, hold and extra transitions from RDATA |
 | `meridian_mac/bench/pattern.py` | rf_pattern's schedule and bit errors |
+| `meridian_mac/bench/taps.py` | tapreg_taps's schedule, tap and trim errors, and the delays from RCLK to B |
 | `meridian_mac/bench/setup_hold.py` | the study bench rf_setup_hold and its figures |
 | `benches/` | ngspice decks for sign-off and characterisation |
 | `signoff/` | configuration, limits and the pending list; `characterisation.toml` adds the study benches and the crossings for `signoff sim` |
