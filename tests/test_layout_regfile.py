@@ -103,7 +103,7 @@ def test_a_strip_row_wider_than_its_strip_is_refused(monkeypatch):
 
 def test_a_gate_left_out_of_the_strips_is_refused(monkeypatch):
     monkeypatch.setattr(floorplan, "WRITE_STRIP", floorplan.WRITE_STRIP[:-1])
-    with pytest.raises(ValueError, match="gates in no strip row: wdata7"):
+    with pytest.raises(ValueError, match="gates in no row of the write strip: wdata7"):
         floorplan.strip_rows(True)
 
 

@@ -32,18 +32,19 @@ class Waveform:
     bits: list  # one list of volts for each RDATA bit
 
 
-def parse_waveform(text):
+def parse_waveform(text, columns=COLUMNS):
+    """Time, RCLK and then one list of volts per further column, from a file that wrdata wrote."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise ReadoutError("the file is empty")
     if not text.endswith("\n"):
         raise ReadoutError("the last line has no newline, so the file is cut short")
-    if tuple(word.lower() for word in lines[0]) != COLUMNS:
-        raise ReadoutError(f"the header is {' '.join(lines[0])!r}, not {' '.join(COLUMNS)!r}")
+    if tuple(word.lower() for word in lines[0]) != columns:
+        raise ReadoutError(f"the header is {' '.join(lines[0])!r}, not {' '.join(columns)!r}")
     rows = []
     for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(COLUMNS):
-            raise ReadoutError(f"line {number} has {len(words)} columns, not {len(COLUMNS)}")
+        if len(words) != len(columns):
+            raise ReadoutError(f"line {number} has {len(words)} columns, not {len(columns)}")
         if not all(NUMBER.fullmatch(word) for word in words):
             raise ReadoutError(f"line {number} holds something that is not a number: {' '.join(words)!r}")
         row = [float(word) for word in words]
@@ -54,8 +55,8 @@ def parse_waveform(text):
         rows.append(row)
     if len(rows) < 2:
         raise ReadoutError("the file holds fewer than two time points")
-    columns = list(zip(*rows))
-    return Waveform([time * 1e9 for time in columns[0]], list(columns[1]), [list(column) for column in columns[2:]])
+    values = list(zip(*rows))
+    return Waveform([time * 1e9 for time in values[0]], list(values[1]), [list(column) for column in values[2:]])
 
 
 def read_waveform(path):

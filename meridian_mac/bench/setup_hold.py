@@ -353,14 +353,15 @@ def figures(text):
     return {f"{name}_ns": boundary_ps(name, sweeps[name]) / 1000 for name in SWEEPS}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.setup_hold")
+def command_line(prog, write_deck, read_figures, argv=None):
+    """The deck and figures commands of a setup and hold bench."""
+    parser = argparse.ArgumentParser(prog=prog)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("deck", help="write the bench").add_argument("path")
     commands.add_parser("figures", help="setup and hold from a run").add_argument("folder", help="the run's folder")
     args = parser.parse_args(argv)
     if args.command == "deck":
-        Path(args.path).write_text(deck())
+        Path(args.path).write_text(write_deck())
         return 0
 
     def from_log():
@@ -368,9 +369,13 @@ def main(argv=None):
             text = (Path(args.folder) / "run.log").read_text()
         except OSError as error:
             raise SetupHoldError(f"can't read run.log in {args.folder} ({error.strerror})") from None
-        return figures(text)
+        return read_figures(text)
 
     return post(from_log, SetupHoldError)
+
+
+def main(argv=None):
+    return command_line("python3 -m meridian_mac.bench.setup_hold", deck, figures, argv)
 
 
 if __name__ == "__main__":

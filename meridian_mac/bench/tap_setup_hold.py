@@ -1,14 +1,11 @@
-import argparse
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from meridian_mac.bench.files import post
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, EDGE_NS, HIGH_NS
 from meridian_mac.bench.setup_hold import (
     MAX_STEP_PS, OFFSET_RANGE_PS, QUIET_PS, STEP_PS, TOLERANCE, WINDOW_NS, SetupHoldError, boundary_ps, bus_points,
-    clock_points, control_lines, grid_index, pwl_lines, read_sweeps)
+    clock_points, command_line, control_lines, grid_index, pwl_lines, read_sweeps)
 from meridian_mac.tapreg import DATA_BITS, TAP_BITS, TRIM_BITS
 
 # Edge 0 only loads the select and load flip-flops, with PRESETN still low. The buses change after edges 1
@@ -328,23 +325,7 @@ def figures(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.tap_setup_hold")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("deck", help="write the bench").add_argument("path")
-    commands.add_parser("figures", help="setup and hold from a run").add_argument("folder", help="the run's folder")
-    args = parser.parse_args(argv)
-    if args.command == "deck":
-        Path(args.path).write_text(deck())
-        return 0
-
-    def from_log():
-        try:
-            text = (Path(args.folder) / "run.log").read_text()
-        except OSError as error:
-            raise SetupHoldError(f"can't read run.log in {args.folder} ({error.strerror})") from None
-        return figures(text)
-
-    return post(from_log, SetupHoldError)
+    return command_line("python3 -m meridian_mac.bench.tap_setup_hold", deck, figures, argv)
 
 
 if __name__ == "__main__":

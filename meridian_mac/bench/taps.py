@@ -1,12 +1,12 @@
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from meridian_mac.bench.files import MeasureError, post, read_text, read_values
+from meridian_mac.bench import readout
 from meridian_mac.bench.readout import (
-    END_TOLERANCE_NS, MIN_SWING_V, NUMBER, SETTLED, ReadoutError, Waveform, crossings, rclk_edges, value_at)
+    END_TOLERANCE_NS, MIN_SWING_V, SETTLED, ReadoutError, crossings, rclk_edges, value_at)
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, EDGE_NS, clock_points, edge_ns, input_points, source_lines
 from meridian_mac.bench.stimulus import value_code
 from meridian_mac.design import BITS, RF_BITS, RF_WORDS, tap_values
@@ -153,29 +153,7 @@ def stimulus():
 # WAVEFORM
 def parse_waveform(text):
     """RCLK, then B0 to B3 and TRIM0 to TRIM2 in bits, from the file that tapreg_taps writes."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise ReadoutError("the file is empty")
-    if not text.endswith("\n"):
-        raise ReadoutError("the last line has no newline, so the file is cut short")
-    if tuple(word.lower() for word in lines[0]) != COLUMNS:
-        raise ReadoutError(f"the header is {' '.join(lines[0])!r}, not {' '.join(COLUMNS)!r}")
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(COLUMNS):
-            raise ReadoutError(f"line {number} has {len(words)} columns, not {len(COLUMNS)}")
-        if not all(NUMBER.fullmatch(word) for word in words):
-            raise ReadoutError(f"line {number} holds something that is not a number: {' '.join(words)!r}")
-        row = [float(word) for word in words]
-        if not all(math.isfinite(value) for value in row):
-            raise ReadoutError(f"line {number} holds a value that is not finite")
-        if rows and row[0] < rows[-1][0]:
-            raise ReadoutError(f"line {number}: time runs backwards")
-        rows.append(row)
-    if len(rows) < 2:
-        raise ReadoutError("the file holds fewer than two time points")
-    columns = list(zip(*rows))
-    return Waveform([time * 1e9 for time in columns[0]], list(columns[1]), [list(column) for column in columns[2:]])
+    return readout.parse_waveform(text, COLUMNS)
 
 
 def read_waveform(path):

@@ -158,22 +158,30 @@ def slice_key(gate):
     return next(index for index, stem in enumerate(COLUMN_STEMS) if gate.name.startswith(stem))
 
 
-def strip_rows(write):
-    """The gates of one port's strip, row by row from the bottom, as WRITE_STRIP or READ_STRIP lists them."""
-    everything, _ = regfile.periphery()
-    left = [gate for gate in everything if gate.name.startswith(("w", "we_")) == write and column_of(gate) is None]
+def take_rows(gate_list, table, where):
+    """The gates of each row of table, in its order. An entry names a gate or the stem of a group of gates,
+    and every gate must be taken."""
+    left = list(gate_list)
     rows = []
-    for entries in WRITE_STRIP if write else READ_STRIP:
+    for entries in table:
         row = []
         for entry in entries:
             found = [gate for gate in left if named(gate, entry)]
             if not found:
-                raise ValueError(f"no gate left for {entry} in the {'write' if write else 'read'} strip")
+                raise ValueError(f"no gate left for {entry} in {where}")
             row += found
             left = [gate for gate in left if gate not in found]
         rows.append(row)
     if left:
-        raise ValueError(f"gates in no strip row: {', '.join(gate.name for gate in left)}")
+        raise ValueError(f"gates in no row of {where}: {', '.join(gate.name for gate in left)}")
+    return rows
+
+
+def strip_rows(write):
+    """The gates of one port's strip, row by row from the bottom, as WRITE_STRIP or READ_STRIP lists them."""
+    everything, _ = regfile.periphery()
+    port = [gate for gate in everything if gate.name.startswith(("w", "we_")) == write and column_of(gate) is None]
+    rows = take_rows(port, WRITE_STRIP if write else READ_STRIP, f"the {'write' if write else 'read'} strip")
     if len(rows) > ROWS:
         raise ValueError(f"{len(rows)} strip rows in a block of {ROWS}")
     return rows + [[] for _ in range(ROWS - len(rows))]
@@ -296,15 +304,19 @@ def floorplan(plan):
     bitline_terminals(plan, write_rows)
 
 
-def supply_straps(drawing, plan, width):
+def supply_straps(drawing, plan, straps):
+    """met2 straps at (net, x) over every row, with a via onto each rail of their net and a pin on the first
+    strap of each net."""
     top = len(plan.slots) * H
-    for net, x in (("VSS", PITCH), ("VDD", 3 * PITCH), ("VSS", width - PITCH), ("VDD", width - 3 * PITCH)):
+    pinned = set()
+    for net, x in straps:
         drawing.rect("met2", x - SUPPLY_STRAP / 2, -0.24, x + SUPPLY_STRAP / 2, top + 0.24)
         for y, rail in plan.rails():
             if rail == net:
                 drawing.centred("via", x, y, VIA, VIA)
-    for net, x in (("VSS", PITCH), ("VDD", 3 * PITCH)):
-        drawing.pin("met2", net, x - SUPPLY_STRAP / 2, -0.24, x + SUPPLY_STRAP / 2, 0.5)
+        if net not in pinned:
+            drawing.pin("met2", net, x - SUPPLY_STRAP / 2, -0.24, x + SUPPLY_STRAP / 2, 0.5)
+            pinned.add(net)
 
 
 def regfile_layout():
@@ -334,7 +346,7 @@ def regfile_layout():
     for port, y in edges.items():
         x = result.columns[port][0]
         drawing.pin("met4", port, x - route.COLUMN / 2, min(y, y - 0.6 * (y > 0)), x + route.COLUMN / 2, max(y, y + 0.6 * (y < 0)))
-    supply_straps(drawing, plan, width)
+    supply_straps(drawing, plan, [("VSS", PITCH), ("VDD", 3 * PITCH), ("VSS", width - PITCH), ("VDD", width - 3 * PITCH)])
     drawing.plan, drawing.route = plan, result
     return drawing
 

@@ -1,8 +1,8 @@
 from meridian_mac import tapreg
 
 from . import route
-from .primitives import VIA, Drawing, snap
-from .regfile import EDGE, H, PITCH, SUPPLY_STRAP, Floorplan, multiple, named, spread
+from .primitives import Drawing, snap
+from .regfile import EDGE, H, PITCH, Floorplan, multiple, spread, supply_straps, take_rows
 
 # Rows from the bottom, each a list of gates or gate groups, as in the register file's strips. The select
 # flip-flops sit next to the inputs at the bottom edge, the trim register next to the outputs at the top.
@@ -24,30 +24,7 @@ def total_width():
 
 
 def rows():
-    left = list(tapreg.gates())
-    found = []
-    for entries in ROWS:
-        row = []
-        for entry in entries:
-            taken = [gate for gate in left if named(gate, entry)]
-            if not taken:
-                raise ValueError(f"no gate left for {entry} in tapreg")
-            row += taken
-            left = [gate for gate in left if gate not in taken]
-        found.append(row)
-    if left:
-        raise ValueError(f"gates in no row of tapreg: {', '.join(gate.name for gate in left)}")
-    return found
-
-
-def supply_straps(drawing, plan):
-    top = len(plan.slots) * H
-    for net, x in (("VSS", PITCH), ("VDD", 3 * PITCH)):
-        drawing.rect("met2", x - SUPPLY_STRAP / 2, -0.24, x + SUPPLY_STRAP / 2, top + 0.24)
-        for y, rail in plan.rails():
-            if rail == net:
-                drawing.centred("via", x, y, VIA, VIA)
-        drawing.pin("met2", net, x - SUPPLY_STRAP / 2, -0.24, x + SUPPLY_STRAP / 2, 0.5)
+    return take_rows(tapreg.gates(), ROWS, "tapreg")
 
 
 def tapreg_layout():
@@ -74,7 +51,7 @@ def tapreg_layout():
     for port, y in edges.items():
         x = result.columns[port][0]
         drawing.pin("met4", port, x - route.COLUMN / 2, min(y, y - 0.6 * (y > 0)), x + route.COLUMN / 2, max(y, y + 0.6 * (y < 0)))
-    supply_straps(drawing, plan)
+    supply_straps(drawing, plan, [("VSS", PITCH), ("VDD", 3 * PITCH)])
     drawing.plan, drawing.route = plan, result
     return drawing
 

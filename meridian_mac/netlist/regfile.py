@@ -94,10 +94,10 @@ def replica(active):
 
 
 # REGISTER FILE
-@cache
-def register_file():
-    top = ports(h.Module(name="regfile"), regfile.PORTS)
-    nets = {name: getattr(top, name) for name in regfile.PORTS}
+def place_gates(top, port_names, gate_list):
+    """Every gate of gate_list in top, on nets named as in the list. Returns the function that gives a net by
+    name, made on first use."""
+    nets = {name: getattr(top, name) for name in port_names}
 
     def net(name):
         if name not in nets:
@@ -105,9 +105,17 @@ def register_file():
         return nets[name]
 
     supply = dict(VDD=top.VDD, VSS=top.VSS)
-    for item in regfile.all_gates():
+    for item in gate_list:
         pins = {pin: net(name) for pin, name in item.pins.items()}
         top.add(gate(item.kind)(**pins, **supply), name=item.name)
+    return net
+
+
+@cache
+def register_file():
+    top = ports(h.Module(name="regfile"), regfile.PORTS)
+    net = place_gates(top, regfile.PORTS, regfile.all_gates())
+    supply = dict(VDD=top.VDD, VSS=top.VSS)
 
     cell = bitcell()
     for row in range(design.RF_WORDS):
