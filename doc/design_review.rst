@@ -397,7 +397,8 @@ Plan review findings
        RDATA that holds the old word only to 1.0 ns after each edge. The
        fault nsel_latch_only, the latch without its second half in both
        schematic and layout, passes LVS and gives tap_errors = 9 at tt and 11
-       at ss (T2), the pairs played swapped as found here. The setup and hold
+       at ss (T2), and 9 to 18 at the four corners in sign-off (S4), the
+       pairs played swapped as found here. The setup and hold
        of RDATA, NSEL and TLOAD are in the note "Setup and hold of the tapreg
        inputs": the tap register holds 0.81 to 1.37 ns inside the clock to
        output of the select flip-flop and multiplexer.
@@ -476,7 +477,9 @@ Plan review findings
        8 cores, nothing else running) took 24.9 min wall and 88.6 CPU min,
        with 109.9 summed run minutes: rf_read 8.0, rf_pattern 21.9,
        open_read_bitline_pattern 26.3 and alias_write_address 30.7, the
-       rest within 1 minute of S2.
+       rest within 1 minute of S2. With tapreg, ``signoff run`` at b082b9c (S4 of the tap-register
+       report) took 25.3 min wall and 97.2 CPU min. tapreg_taps adds 2.4
+       summed run minutes and its fault nsel_latch_only 2.9.
    * - DR-22
      - No bench sees the B skew under its real load
      - B3 drives eight switch slices and B0 one. With equal minimum drivers

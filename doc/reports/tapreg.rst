@@ -13,7 +13,8 @@ the note "Setup and hold of the tapreg inputs".
 Unless a run is named, every figure comes from ``signoff sim
 signoff/meridian.toml tapreg_taps --corner tt,ss,ff_cold,ff_hot --samples 0
 -j 4`` at commit 4743876 on 2026-12-23 (T1 under Runs), on the netlist that
-sign-off extracts from the layout with capacitance only.
+sign-off extracts from the layout with capacitance only. The sign-off run S4
+gave the same figures to the last digit printed.
 
 Ports
 -----
@@ -240,10 +241,31 @@ Fault nsel_latch_only
 
 tests/faults/nsel_latch_only.patch takes the second latch out of the NSEL and
 TLOAD flip-flops, in the gate list that both generators read, so LVS passes.
-This is the design that DR-20 of the design review describes. On a patched
-copy at commit 4743876 (T2), tapreg_taps gives tap_errors = 9 at tt and 11 at
-ss. The taps of each pair play swapped, which shows where the two differ (9
-of the 24 taps at tt). trim_errors is 25 at tt and 0 at ss. Sign-off runs the fault entry at every corner on spec:tap_errors.
+This is the design that DR-20 of the design review describes. The taps of
+each pair play swapped, which shows where the two differ, and TLOAD's load
+lands in the wrong cycle at three corners. Sign-off's fault entry runs
+tapreg_taps on the patched copy at every corner (S4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tap_errors
+     - trim_errors
+   * - tt
+     - 9
+     - 25
+   * - ss
+     - 11
+     - 0
+   * - ff_cold
+     - 17
+     - 25
+   * - ff_hot
+     - 18
+     - 25
+
+The first run on a patched copy (T2) gave the same counts at tt and ss.
 
 Runs
 ----
@@ -263,6 +285,12 @@ Runs
        tt,ss,ff_cold,ff_hot --samples 0 -j 4`` at commit 4743876,
        2026-12-23, 41 s wall and 2.3 CPU min for the four corners with the
        extraction
+   * - S4
+     - ``signoff run signoff/meridian.toml`` in the project at commit
+       b082b9c, 2026-12-23, 8 cores shared with a unit-test run for its first
+       5 minutes, 25.3 min wall, 97.2 CPU min, SIGNOFF OPEN with all eight
+       fault entries caught; tapreg_taps took 2.4 summed run minutes and
+       nsel_latch_only 2.9
    * - T2
      - ``signoff sim signoff/meridian.toml tapreg_taps --corner tt,ss
        --samples 0 -j 2`` in a copy of the project at commit 4743876 with
