@@ -2,11 +2,13 @@ import re
 
 import pytest
 
+from cases.setup_hold import generate
 from conftest import ROOT
 from meridian_mac.bench import tap_setup_hold
-from meridian_mac.bench.setup_hold import COARSE_PS, FINE_PS, OFFSET_RANGE_PS, SetupHoldError
+from meridian_mac.bench.setup_hold import SetupHoldError
 from meridian_mac.bench.tap_setup_hold import (
     NO_CHANGE_PS, OUTPUTS, SWEEPS, check_schedule, expected, figures, main, read_paths, read_sweeps)
+from meridian_mac.design import RF_BITS
 
 # least passing offset of each sweep (ps); tap_low_setup and trim_hold start on the wrong side, so they step up
 LIMITS_PS = {
@@ -20,25 +22,9 @@ SELECT_PS = (930, 1390, 910, 1390)
 
 # SYNTHETIC RUN.LOG
 def search(start, limit):
-    """The offsets in the order that the bench runs them, and whether each passes."""
-    low, high = OFFSET_RANGE_PS
-    offset, phase, first, found = start, 1, None, []
-    while phase:
-        passed = offset >= limit
-        found.append((offset, passed))
-        if first is None:
-            first, direction = passed, -1 if passed else 1
-        if phase == 1:
-            if passed == first:
-                offset += direction * COARSE_PS
-                phase = 0 if offset < low or offset > high else 1
-            else:
-                phase, pass_side = 2, offset + (0 if passed else COARSE_PS)
-                fail_side, offset = pass_side - COARSE_PS, pass_side - FINE_PS
-        else:
-            offset -= FINE_PS
-            phase = 0 if not passed or offset <= fail_side else 2
-    return found
+    """The offsets in the order that the bench runs them, and whether each passes, from the register-file
+    cases' model of the search with every bit failing below limit."""
+    return [(offset, not any(wrong)) for offset, wrong in generate.search(start, [limit] * RF_BITS)]
 
 
 def sweep_lines(name, points):

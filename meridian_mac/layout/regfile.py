@@ -180,7 +180,7 @@ def take_rows(gate_list, table, where):
 def strip_rows(write):
     """The gates of one port's strip, row by row from the bottom, as WRITE_STRIP or READ_STRIP lists them."""
     everything, _ = regfile.periphery()
-    port = [gate for gate in everything if gate.name.startswith(("w", "we_")) == write and column_of(gate) is None]
+    port = [gate for gate in everything if gate.name.startswith("w") == write and column_of(gate) is None]
     rows = take_rows(port, WRITE_STRIP if write else READ_STRIP, f"the {'write' if write else 'read'} strip")
     if len(rows) > ROWS:
         raise ValueError(f"{len(rows)} strip rows in a block of {ROWS}")
@@ -295,10 +295,8 @@ def floorplan(plan):
         spread(plan, row, EDGE, WRITE_STRIP_WIDTH, write_rows[row])
         if row < SLICE_ROWS:
             slice_row(plan, row, SLICE_ROWS - 1 - row, slices)
-        elif row - FIRST_WORD <= design.RF_WORDS:
-            array_row(plan, row, row - FIRST_WORD, drivers)
         else:
-            plan.filler(row, EDGE + WRITE_STRIP_WIDTH, snap(right_strip() - EDGE - WRITE_STRIP_WIDTH))
+            array_row(plan, row, row - FIRST_WORD, drivers)
         spread(plan, row, right_strip(), READ_STRIP_WIDTH, read_rows[row])
         plan.filler(row, right_strip() + READ_STRIP_WIDTH, EDGE)
     bitline_terminals(plan, write_rows)
