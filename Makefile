@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 VENV_HDL := .venv-hdl21
-CELLS := gm_unit gm_row switch_slice switch_boxes trim_cell compensation reset mac regfile tapreg
+CELLS := gm_unit gm_row switch_slice switch_boxes trim_cell compensation reset mac regfile tapreg tile
 
 
 .PHONY: all build netlists layouts signoff test unit venvs clean

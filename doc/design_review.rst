@@ -345,7 +345,12 @@ Plan review findings
        mac", section Mismatch). With one code per corner instead, two tt
        dies fall to 0.092 and 0.095 of gm2 under code 3, so the calibration
        must search each tile; that stays open under calibration:* in
-       signoff/pending.
+       signoff/pending. In the tile (step 4) the MAC keeps its replica and
+       its own VCM, with INP, INN and VCM brought out through the seam.
+       tile_window gives the tile's window within 0.39 to 0.89 % of a
+       second mac on ideal taps at every corner (runs W2 and R1 of the
+       report "Tile"). The 40 samples at ff_hot and ss and -40 °C stay with
+       the crossings.
    * - DR-18
      - rf_pattern misses half of the writes that also reach another word
      - Of the 240 ordered pairs, the 41-cycle schedule misses 116.
@@ -491,12 +496,17 @@ Plan review findings
        MAC's B inputs, labelled in the tile's top cell, with an own row of
        50 ps.
      - tile_window b_skew_ps at every corner
-     - Open, step 4 (tile). tapreg's drivers take 1, 2, 4 and 8 fingers for
-       1, 2, 4 and 8 slices. Driving the extracted switch_boxes in
-       tapreg_taps, the B edges at one RCLK edge still spread by 69 to 222
-       ps (ff_cold to ss, T1 of the tap-register report), rising and falling
-       edges together, so the drivers are to be balanced in the tile against
-       the 50 ps row.
+     - Covered in step 4. With drivers of 1, 2, 4 and 8 fingers the B edges
+       at the MAC's inputs in the tile spread by 85 to 203 ps (run W0 of the
+       report "Tile"), mostly because the slave latch's q falls one gate
+       later than it rises. Each chain now opens with a tied-high NAND3 that
+       holds back the early edge, B0 starts from qb through three stages,
+       and B1's slave has NAND3 clocked gates (report "Tap and trim
+       registers", section B drivers). tapreg was mirrored in the tile and
+       the B wires interleaved with TRIM, which took the tile's own wiring
+       on each B net from 8 to 11 fF down to 5 to 7 fF. b_skew_ps is then
+       27, 45, 27 and 26 ps at tt, ss, ff_cold and ff_hot (W2), within the
+       50 ps row at every corner, with 5 ps to spare at ss.
    * - DR-23
      - Split supplies power the MAC up at its least stable trim code
      - With VDDA up and VDDD not, TRIM[2:0] sit at 0 V, which is k = 0 and
@@ -509,7 +519,9 @@ Plan review findings
        is signed off with it.
      - A power-up case with VDDA first and VDDD 100 ns later, run with the
        crossings
-     - Open, step 4 (the tile's datasheet part) and step 7 (the power-up case)
+     - The power-up order is in the report "Tile", section Power-up (step
+       4). The power-up case has not been run. It stays open under
+       crossings:* in signoff/pending (step 7).
    * - DR-24
      - The density rules were read as floors, and capm2 as unchecked
      - The kit's density deck flags li1 and metal 1 to 4 above 60 % and
@@ -520,7 +532,11 @@ Plan review findings
      - No fill. Every layer stays under its ceiling, and stacked plates are
        drawn to the cap2m rules of both decks.
      - drc of the tile with density = true
-     - Open, step 4 (tile)
+     - Covered in step 4. The tile passes drc with density = true and no
+       fill (run R1 of the report "Tile"). The deck gives li1 7.3 %, metal 1
+       9.1 %, metal 2 8.9 %, metal 3 27.4 %, metal 4 27.3 % and metal 5
+       3.0 % of the tile's extent. The plates are not stacked yet, so no
+       capm2 is drawn.
 
 Second review of the plan
 -------------------------

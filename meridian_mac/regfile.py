@@ -63,11 +63,13 @@ class Netlist:
         self.gates.append(gate)
         return gate.output
 
-    def latch(self, name, d, enable, q, qb):
-        """A latch of four NAND2 and an inverter, transparent while enable is high."""
+    def latch(self, name, d, enable, q, qb, clocked="nand2"):
+        """A latch of four NAND gates and an inverter, transparent while enable is high. clocked is the kind of
+        the set and reset gates; the middle inputs of a wider NAND are tied high, which delays both edges of q."""
+        ties = ("VDD",) * (len(KINDS[clocked]) - 3)
         db = self.add("inv1", f"{name}_inv", d, f"{name}_db")
-        set_n = self.add("nand2", f"{name}_set", d, enable, f"{name}_s")
-        reset_n = self.add("nand2", f"{name}_reset", db, enable, f"{name}_r")
+        set_n = self.add(clocked, f"{name}_set", d, *ties, enable, f"{name}_s")
+        reset_n = self.add(clocked, f"{name}_reset", db, *ties, enable, f"{name}_r")
         self.add("nand2", f"{name}_q", set_n, qb, q)
         self.add("nand2", f"{name}_qb", reset_n, q, qb)
 

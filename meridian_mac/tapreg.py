@@ -14,9 +14,15 @@ PORTS = (
 INPUTS = PORTS[:DATA_BITS + 4]
 OUTPUTS = PORTS[DATA_BITS + 4:-2]
 
-# B[q] drives 2^q switch slices, so each driver grows with its load
-B_PRE_DRIVER = ("inv1", "inv1", "inv2", "inv2")
-B_DRIVER = ("inv1", "inv2", "inv4", "inv8")
+# B DRIVERS
+# The slave latch moves q two gates after RCLK when it rises and three when it falls, and qb the other way
+# round. Each chain opens with a NAND whose other inputs are tied high, so that its series pull-down holds
+# back the early edge. B0, the lightest load, takes a third stage from qb, and B1's slave latch is slowed by
+# NAND3 clocked gates, so that all four bits arrive with B3.
+B_SOURCE = ("qb", "q", "q", "q")
+B_CHAIN = (("nand3", "inv1", "inv4"), ("nand3", "inv2"), ("nand3", "inv4"), ("nand3x2", "inv8"))
+B_ENTRY = ("B", "B", "C", "C")  # input of the chain's NAND that the latch drives
+B_SLAVE = ("nand2", "nand3", "nand2", "nand2")  # clocked gates of each bit's slave latch
 
 
 def input_latch(net, name, d, clock, q):
@@ -27,6 +33,17 @@ def input_latch(net, name, d, clock, q):
     reset = net.add("nor2", f"{name}_reset", d, clock, f"{name}_r")
     net.add("nor2", f"{name}_q", reset, f"{name}_qb", q)
     net.add("nor2", f"{name}_qb", set_, q, f"{name}_qb")
+
+
+def b_driver(net, bit):
+    """The chain from the slave latch to B[bit]; it holds an even number of stages from q, an odd one from qb."""
+    previous = f"tap{bit}_{B_SOURCE[bit]}"
+    chain = B_CHAIN[bit]
+    for stage, kind in enumerate(chain):
+        entry = B_ENTRY[bit] if stage == 0 else "A"
+        inputs = [previous if pin == entry else "VDD" for pin in KINDS[kind][:-1]]
+        output = f"B{bit}" if stage == len(chain) - 1 else f"b{bit}_{stage}"
+        previous = net.add(kind, f"bdrive{bit}_{stage}", *inputs, output)
 
 
 def preset_latch(net, name, d, enable, q, qb):
@@ -58,9 +75,8 @@ def gates():
         high = net.add("nand2", f"mux{bit}_high", f"RDATA{bit + TAP_BITS}", "nsel_q", f"mux{bit}_h")
         net.add("nand2", f"mux{bit}", low, high, f"tap{bit}_d")
         net.latch(f"tapm{bit}", f"tap{bit}_d", "ckb", f"tap{bit}_m", f"tap{bit}_mb")
-        net.latch(f"taps{bit}", f"tap{bit}_m", "RCLK", f"tap{bit}_q", f"tap{bit}_qb")
-        net.add(B_PRE_DRIVER[bit], f"bpre{bit}", f"tap{bit}_q", f"b{bit}_n")
-        net.add(B_DRIVER[bit], f"bdrive{bit}", f"b{bit}_n", f"B{bit}")
+        net.latch(f"taps{bit}", f"tap{bit}_m", "RCLK", f"tap{bit}_q", f"tap{bit}_qb", clocked=B_SLAVE[bit])
+        b_driver(net, bit)
 
     # TRIM REGISTER
     # Loads RDATA[2:0] when TLOAD was taken high and keeps its value otherwise.

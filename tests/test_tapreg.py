@@ -6,6 +6,7 @@ import pytest
 from meridian_mac import design, regfile, tapreg
 from meridian_mac.bench.stimulus import value_code
 from meridian_mac.layout import gates as gate_layout
+from meridian_mac.layout import route
 from meridian_mac.layout import tapreg as floorplan
 from test_netlist import flatten, read_spice, run_generator, subckt
 from test_netlist_regfile import DEVICES
@@ -28,6 +29,13 @@ def test_check_refuses_an_unread_net():
     gate_list = tapreg.gates() + [regfile.Gate("inv1", "extra", {"A": "ckb", "Y": "spare"})]
     with pytest.raises(ValueError, match="driven but never read: spare"):
         tapreg.check(gate_list)
+
+
+def test_b1_slave_latch_has_nand3_clocked_gates_with_the_middle_input_high():
+    found = {gate.name: gate for gate in tapreg.gates()}
+    assert found["taps1_set"].pins == {"A": "tap1_m", "B": "VDD", "C": "RCLK", "Y": "taps1_s"}
+    assert found["taps1_reset"].pins == {"A": "taps1_db", "B": "VDD", "C": "RCLK", "Y": "taps1_r"}
+    assert found["taps0_set"].kind == "nand2"
 
 
 def test_check_refuses_an_undriven_net():
@@ -116,15 +124,18 @@ def test_presetn_sets_the_trim_whatever_rdata_and_tload_hold():
     assert found[4][1] == TRIM_WORD & 7
 
 
-def test_a_select_latch_alone_plays_the_taps_of_a_pair_swapped():
-    # the select's second latch replaced by a wire, as in the nsel_latch_only fault
-    gate_list = [gate for gate in tapreg.gates() if not gate.name.startswith(("nsels", "tloads"))]
-    joined = {"nsel_q": "nsel_m", "tload_q": "tload_m"}
+def latch_only(gate_list):
+    """The gate list of the nsel_latch_only fault: each select's second latch replaced by an inverter."""
+    gate_list = [gate for gate in gate_list if not gate.name.startswith(("nsels", "tloads"))]
+    joined = {"nsel_m": "nsel_q", "tload_m": "tload_q"}
     gate_list = [regfile.Gate(gate.kind, gate.name, {pin: joined.get(net, net) for pin, net in gate.pins.items()})
                  for gate in gate_list]
-    gate_list += [regfile.Gate("inv1", "nsel_invert", {"A": "nsel_m", "Y": "nsel_qb"}),
-                  regfile.Gate("inv1", "tload_invert", {"A": "tload_m", "Y": "tload_qb"})]
-    found = play([(TRIM_WORD, 0, 1)] + tap_reads(), gate_list=gate_list)
+    return gate_list + [regfile.Gate("inv1", "nsels_inv", {"A": "nsel_q", "Y": "nsel_qb"}),
+                        regfile.Gate("inv1", "tloads_inv", {"A": "tload_q", "Y": "tload_qb"})]
+
+
+def test_a_select_latch_alone_plays_the_taps_of_a_pair_swapped():
+    found = play([(TRIM_WORD, 0, 1)] + tap_reads(), gate_list=latch_only(tapreg.gates()))
     assert [b for b, _ in found[2:6]] == [TAPS[1], TAPS[0], TAPS[3], TAPS[2]]
 
 
@@ -147,12 +158,19 @@ def test_device_count_by_model(devices):
     assert found == {design.GATE_NMOS.model: nmos, design.GATE_PMOS.model: pmos}
 
 
-def test_b_drivers_grow_with_their_loads(devices):
-    fingers = [regfile.FINGERS[kind] for kind in tapreg.B_DRIVER]
-    assert fingers == [2 ** bit for bit in range(tapreg.TAP_BITS)]
-    for bit, count in enumerate(fingers):
-        nmos = [name for name, cell, pins, _ in devices if pins["d"] == f"B{bit}" and cell == design.GATE_NMOS.model]
-        assert len(nmos) == count
+def test_b_drivers_keep_their_sizes(devices):
+    nmos = Counter(pins["d"] for _, cell, pins, _ in devices if cell == design.GATE_NMOS.model)
+    assert [nmos[f"B{bit}"] for bit in range(tapreg.TAP_BITS)] == [4, 2, 4, 8]
+    stages = [len(chain) for chain in tapreg.B_CHAIN]
+    assert stages == [3, 2, 2, 2] and tapreg.B_SOURCE == ("qb", "q", "q", "q")
+
+
+def test_spare_nand_inputs_are_tied_high(devices):
+    # each chain's first NAND and the clocked gates of B1's slave latch
+    tied = Counter(name.split(".")[0] for name, cell, pins, _ in devices
+                   if cell == design.GATE_NMOS.model and pins["g"] == "VDD")
+    assert tied == {"xbdrive0_0": 2, "xbdrive1_0": 2, "xbdrive2_0": 2, "xbdrive3_0": 4,
+                    "xtaps1_set": 1, "xtaps1_reset": 1}
 
 
 # LAYOUT
@@ -179,6 +197,65 @@ def test_rows_stay_inside_the_outline(drawn):
 def test_a_row_wider_than_the_block_is_refused(monkeypatch):
     monkeypatch.setattr(floorplan, "ROWS", floorplan.ROWS[:-2] + (floorplan.ROWS[-2] + floorplan.ROWS[-1],))
     with pytest.raises(ValueError, match="wider than"):
+        floorplan.tapreg_layout()
+
+
+def test_two_mux3_gates_sit_in_the_rows_beside_b3(drawn):
+    rows = {name: row for name, _, row, _ in drawn.plan.cells}
+    assert (rows["mux3_low"], rows["mux3"], rows["mux3_high"]) == (5, 6, 7)
+
+
+def test_the_layout_of_the_latch_only_fault_routes(monkeypatch):
+    faulty = latch_only(tapreg.gates())
+    monkeypatch.setattr(tapreg, "gates", lambda: faulty)
+    assert not floorplan.clashes(floorplan.tapreg_layout().route)
+
+
+def test_b_columns_are_a_column_apart(drawn):
+    xs = sorted(drawn.route.columns[f"B{bit}"][0] for bit in range(tapreg.TAP_BITS))
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= 2 * route.COLUMN_PITCH - 1e-6
+
+
+def test_no_met2_stubs_come_too_close(drawn):
+    assert floorplan.clashes(drawn.route) == []
+
+
+def stubs(*items):
+    result = route.Route()
+    result.stubs = [(net, x, low, high, []) for net, x, low, high in items]
+    return result
+
+
+def test_stubs_side_by_side_clash_inside_the_met2_space():
+    reach = route.STUB + floorplan.MET2_SPACE
+    assert floorplan.clashes(stubs(("a", 1.0, 0.0, 2.0), ("b", 1.0 + reach - 0.005, 1.0, 3.0)))
+    assert not floorplan.clashes(stubs(("a", 1.0, 0.0, 2.0), ("b", 1.0 + reach, 1.0, 3.0)))
+
+
+def test_stubs_end_to_end_clash_inside_the_met2_space():
+    gap = 2 * route.STUB_END + floorplan.MET2_SPACE
+    assert floorplan.clashes(stubs(("a", 1.0, 0.0, 1.0), ("b", 1.0, 1.0 + gap - 0.005, 2.0)))
+    assert not floorplan.clashes(stubs(("a", 1.0, 0.0, 1.0), ("b", 1.0, 1.0 + gap, 2.0)))
+
+
+def test_stubs_of_one_net_do_not_clash():
+    assert not floorplan.clashes(stubs(("a", 1.0, 0.0, 2.0), ("a", 1.1, 1.0, 3.0)))
+
+
+def test_mirroring_clears_rail_stubs_that_reach_the_next_row(monkeypatch):
+    # an earlier arrangement, in which two rail stubs of B1's row ran into stubs of B2's
+    monkeypatch.setattr(tapreg, "B_ENTRY", ("B", "A", "A", "C"))
+    monkeypatch.setattr(floorplan, "MOVED", {"mux3_low": (7, "left"), "mux3_high": (7, "left")})
+    _, plan, result, _ = floorplan.draw(set())
+    assert floorplan.rail_gates(plan, floorplan.clashes(result)) == {"bdrive1_0", "taps1_reset"}
+    drawn = floorplan.tapreg_layout()
+    assert drawn.plan.mirrored == {"bdrive1_0", "taps1_reset"} and not floorplan.clashes(drawn.route)
+
+
+def test_a_clash_that_mirroring_leaves_is_refused(monkeypatch):
+    clash = (("VDD", 1.0, 0.0, 1.0), ("spare", 1.0, 1.1, 2.0))
+    monkeypatch.setattr(floorplan, "clashes", lambda result: [clash])
+    with pytest.raises(route.RouteError, match="met2 stubs closer than 0.14 um"):
         floorplan.tapreg_layout()
 
 

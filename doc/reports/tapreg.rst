@@ -10,11 +10,9 @@ circuit and the layout, and gives the results of the bench tapreg_taps and
 of the fault nsel_latch_only. The setup and hold times of its inputs are in
 the note "Setup and hold of the tapreg inputs".
 
-Unless a run is named, every figure comes from ``signoff sim
-signoff/meridian.toml tapreg_taps --corner tt,ss,ff_cold,ff_hot --samples 0
--j 4`` at commit 4743876 on 2026-12-23 (T1 under Runs), on the netlist that
-sign-off extracts from the layout with capacitance only. The sign-off run S4
-gave the same figures to the last digit printed.
+The figures of tapreg_taps come from run T3 and those of the fault from run
+T4 (see Runs), both on the netlist that sign-off extracts from the layout
+with capacitance only.
 
 Ports
 -----
@@ -62,7 +60,7 @@ Circuit
 -------
 
 tapreg is drawn from the register file's gate kinds (meridian_mac/tapreg.py,
-read by both generators). It holds 123 gates, or 482 transistors.
+read by both generators). It holds 124 gates, or 512 transistors.
 
 - NSEL and TLOAD each pass through a flip-flop on RCLK. Its first latch is
   the NOR latch of RADDR, transparent while RCLK is low, so the select is
@@ -83,35 +81,60 @@ read by both generators). It holds 123 gates, or 482 transistors.
   keeps its code unless TLOAD was taken high. Both its latches are forced to
   1 by PRESETN on a NAND3.
 
-B[q] drives 2^q switch slices, so its driver grows with its load:
+B drivers
+~~~~~~~~~
+
+B[q] drives 2^q switch slices, and the tile's row b_skew_ps asks that the B
+edges of one RCLK edge reach the MAC within 50 ps of each other. Two things
+spread them:
+
+- The slave latch moves q two gates after RCLK when it rises and three gates
+  after RCLK when it falls, and qb the other way round. With two inverters
+  behind q, each sized to its load, every rising B edge led the falling
+  edges, by 35 to 110 ps at tt and up to 190 ps at ss.
+- A chain sized to its load makes the light bits early, and B0's wire is a
+  larger part of its load than any other bit's.
+
+Each chain therefore opens with a NAND whose other inputs are tied to VDD.
+Its series pull-down holds back the edge that the latch gives early, and it
+slows with the corner much as the latch's own series stack does, so each
+bit's rising and falling edges stay within about 25 ps of each other at
+every corner. B0 starts from qb and takes a third stage, and the slave latch
+of B1 has NAND3 clocked gates with the middle input tied high, which delays
+both edges of its q by about 90 ps at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Bit
      - Load (switch slices)
-     - Pre-driver (fingers)
-     - Driver (fingers)
+     - Slave clocked gates
+     - Chain from
+     - Chain stages (fingers)
    * - B0
      - 1
-     - 1
-     - 1
+     - NAND2
+     - qb
+     - NAND3 on input B (1), inverter (1), inverter (4)
    * - B1
      - 2
-     - 1
-     - 2
+     - NAND3
+     - q
+     - NAND3 on input B (1), inverter (2)
    * - B2
      - 4
-     - 2
-     - 4
+     - NAND2
+     - q
+     - NAND3 on input C (1), inverter (4)
    * - B3
      - 8
-     - 2
-     - 8
+     - NAND2
+     - q
+     - NAND3 on input C (2), inverter (8)
 
-Each driver's fingers follow its load, so the last stage sees the same
-fan-out on every bit. The pre-drivers take one or two fingers, so that the
-slave latch sees at most two inverter fingers. TRIM has inverters of two
+Input A of a NAND is the transistor next to the output and C the one next
+to VSS. Which input takes the chain moves a bit's edges by 10 to 20 ps, and
+it was chosen bit by bit on the extracted layout. TRIM has inverters of two
 fingers, since it changes only at a trim load.
 
 Layout
@@ -120,10 +143,27 @@ Layout
 The layout generator (meridian_mac/layout/tapreg.py) uses the register
 file's row grid, gates and wiring. tapreg is 10 rows of 4.6 um. The select
 flip-flops take the three rows at the bottom, next to the input pins, then
-each tap bit has a row of its multiplexer, two latches and drivers, and each
-trim bit one row at the top, next to the output pins. Inputs are labelled on
-met4 at the bottom edge, B and TRIM at the top, and VDD and VSS on two met2
-straps at the left side. tapreg passes DRC, LVS and extraction in sign-off.
+each tap bit has a row of its multiplexer, two latches and driver chain, and
+each trim bit one row at the top, next to the output pins. B3's chain leaves
+no room for its whole multiplexer, so its two input NAND2 sit at the right
+end of B2's row and at the left end of the first trim row. Inputs are
+labelled on met4 at the bottom edge, B and TRIM at the top, and VDD and VSS
+on two met2 straps at the left side. tapreg passes DRC, LVS and extraction
+in sign-off.
+
+The B and TRIM columns alternate at the right side, so no two B columns are
+neighbours. This cuts B0's coupling to the other B wires inside tapreg from
+5.4 to 1.0 fF. With the columns side by side, B0's rising edge came up to
+40 ps earlier when a neighbour rose with it.
+
+A gate input tied to a rail is taken to it by a met2 stub that ends just
+beyond the rail, in the next row, where the route does not look. Next to a
+stub of that row it shorts two nets, and LVS fails. The generator therefore
+measures every pair of met2 stubs against the met2 space of 0.14 um, mirrors
+each gate whose rail stub comes too close, and stops with an error if four
+rounds of mirroring leave a clash. The present layout needs no mirrored gate.
+It also routes with the fault nsel_latch_only applied, which moves the
+select's columns; with both of B3's input NAND2 in the trim row it did not.
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +177,13 @@ straps at the left side. tapreg passes DRC, LVS and extraction in sign-off.
      - 1,219
      - 800
 
-tapreg misses its budget by 419 um2. Its gates alone fill 177.1 um of row,
-or 815 um2 at 4.6 um, before any wiring or strap. The select rows are packed
+tapreg misses its budget by 419 um2. Its gates alone fill 183.5 um of row,
+or 844 um2 at 4.6 um, before any wiring or strap. The select rows are packed
 at the left of their rows and leave 36 to 62 % of their width empty, because
 spread out over the row their nets need more than a row's seven tracks. In
 the seam tapreg takes 26.12 um of the tile's width, where the register-file
-report allowed 7.9 um. The tile outline becomes about 258.9 x 101.25 um
-(26,216 um2), still inside the area row.
+report allowed 7.9 um. The tile is 254.07 x 101.25 um (25,725 um2), inside
+the area row (report "Tile").
 
 Bench tapreg_taps
 -----------------
@@ -194,23 +234,23 @@ to B and the largest spread of the B edges at one RCLK edge.
    * - tt
      - 0
      - 0
-     - 0.660, 0.610, 0.661, 0.681
-     - 130
+     - 0.755, 0.733, 0.754, 0.750
+     - 21
    * - ss
      - 0
      - 0
-     - 0.921, 0.843, 0.918, 0.940
-     - 222
+     - 1.031, 1.013, 1.040, 1.032
+     - 26
    * - ff_cold
      - 0
      - 0
-     - 0.499, 0.445, 0.480, 0.503
-     - 69
+     - 0.559, 0.541, 0.554, 0.557
+     - 29
    * - ff_hot
      - 0
      - 0
-     - 0.478, 0.441, 0.478, 0.493
-     - 98
+     - 0.538, 0.532, 0.549, 0.546
+     - 15
 
 Our own rows tap_errors and trim_errors (0) are met at every corner. The
 logic of the gate list is also played cycle by cycle in tests/test_tapreg.py,
@@ -218,12 +258,18 @@ gate by gate as Boolean functions, with the same schedule: the taps in order,
 the trim load, the preset against TLOAD, and t1, t0, t3, t2 with the select's
 second latch removed.
 
-The skew is not yet within the 50 ps that the tile's row b_skew_ps asks at
-the MAC's inputs. B1 is the fastest bit at every corner and B3 the slowest,
-and the spread holds both the bits' sizes and the difference between rising
-and falling edges, since the largest spread is taken over edges where bits
-move both ways. tile_window measures it on the tile's own wiring, and the
-drivers will be trimmed there.
+The B skew is at most 29 ps, at ff_cold, against the 50 ps that the tile's
+row b_skew_ps allows at the MAC's inputs. The figure takes only the bits that
+move at one edge, which in this schedule pairs B0 with B1 or B2, and B2 with
+B3. Over all edges, the earliest and the latest crossing of any bit, rising
+or falling, lie 35, 36, 41 and 31 ps apart at tt, ss, ff_cold and ff_hot.
+B1's falling edge is the earliest at every corner, about 30 ps ahead of the
+other falling edges at ff_cold. The NAND3 clocked gates that delay B1 slow
+down with the corner more than the rest of the chain, so they add less at
+ff_cold than at ss. In the tile, with 5 to 7 fF more wire on each bit,
+tile_window measures 27, 45, 27 and 26 ps at tt, ss, ff_cold and ff_hot at
+the MAC's inputs (report "Tile", section Bench tile_window), within the row
+at every corner.
 
 Timing against the register file
 --------------------------------
@@ -234,7 +280,9 @@ register file leaves 2.58 ns before the next edge (6.25 ns less the 3.667 ns
 of read_access in S3 of the register-file report), so 1.84 ns to spare. Its
 hold is negative at every corner (-0.30 ns at ff_cold), against the 1.622
 ns for which the register file keeps the old word at ff_cold, so 1.92 ns to
-spare. The delays from RCLK to each B bit are in the table above.
+spare. The delays from RCLK to each B bit are in the table above. The note
+was not rerun for the present B drivers, which lie behind the latches whose
+setup and hold it gives.
 
 Fault nsel_latch_only
 ---------------------
@@ -244,7 +292,8 @@ TLOAD flip-flops, in the gate list that both generators read, so LVS passes.
 This is the design that DR-20 of the design review describes. The taps of
 each pair play swapped, which shows where the two differ, and TLOAD's load
 lands in the wrong cycle at three corners. Sign-off's fault entry runs
-tapreg_taps on the patched copy at every corner (S4):
+tapreg_taps on the patched copy at every corner. With the present B drivers
+(T4) it gives:
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +305,7 @@ tapreg_taps on the patched copy at every corner (S4):
      - 9
      - 25
    * - ss
-     - 11
+     - 10
      - 0
    * - ff_cold
      - 17
@@ -265,7 +314,8 @@ tapreg_taps on the patched copy at every corner (S4):
      - 18
      - 25
 
-The first run on a patched copy (T2) gave the same counts at tt and ss.
+On the previous drivers, S4 gave the same counts but 11 tap errors at ss, and
+the first run on a patched copy (T2) agreed with S4 at tt and ss.
 
 Runs
 ----
@@ -296,3 +346,12 @@ Runs
        --samples 0 -j 2`` in a copy of the project at commit 4743876 with
        tests/faults/nsel_latch_only.patch applied and ``make build`` run,
        2026-12-23
+   * - T3
+     - ``signoff sim signoff/meridian.toml tapreg_taps --corner C --samples
+       0 --out build/signoff/taps_t3_C`` for C in tt, ss, ff_cold and ff_hot,
+       four runs side by side, on the present B drivers (parent commit
+       8f8a47b), 2026-12-24, 33 s wall and 2.0 CPU min with the extractions
+   * - T4
+     - the four runs of T3 in a copy of the project with
+       tests/faults/nsel_latch_only.patch applied and ``make build`` run,
+       2026-12-24

@@ -171,6 +171,7 @@ class Clock:
     level: float  # mid-rail
     low: float
     high: float
+    stop: float = END_NS  # the run's end, which closes the last cycle
 
     @property
     def settled(self):
@@ -180,17 +181,19 @@ class Clock:
         return self.edges[cycle] + SAMPLE_NS
 
     def end(self, cycle):
-        return self.edges[cycle + 1] if cycle + 1 < len(self.edges) else END_NS
+        return self.edges[cycle + 1] if cycle + 1 < len(self.edges) else self.stop
 
 
-def clock(wave):
+def clock(wave, edges=None, stop=END_NS):
+    """RCLK's edges and rails; edges and stop default to tapreg_taps' schedule."""
+    edges = [edge_ns(index) for index in range(EDGES)] if edges is None else edges
     low, high = min(wave.rclk), max(wave.rclk)
     if high - low < MIN_SWING_V:
         raise ReadoutError(f"RCLK swings {high - low:.3g} V only")
-    if wave.times[-1] < END_NS - END_TOLERANCE_NS:
-        raise ReadoutError(f"the waveform ends at {wave.times[-1]:.4g} ns, before the schedule ends at {END_NS:g} ns")
+    if wave.times[-1] < stop - END_TOLERANCE_NS:
+        raise ReadoutError(f"the waveform ends at {wave.times[-1]:.4g} ns, before the schedule ends at {stop:g} ns")
     level = (low + high) / 2
-    return Clock(rclk_edges(wave, level, [edge_ns(index) for index in range(EDGES)]), level, low, high)
+    return Clock(rclk_edges(wave, level, edges), level, low, high, stop)
 
 
 def wrong_bits(wave, timing, columns, value, cycle):
@@ -207,17 +210,18 @@ def wrong_bits(wave, timing, columns, value, cycle):
     return bad
 
 
-def sample_errors(wave, timing):
-    """tap_errors and trim_errors, and a line for every sub-interval with a wrong B or TRIM."""
-    taps, trims = expected()
+def sample_errors(wave, timing, outputs=None, tap_cycles=TAP_CYCLES, trim_cycles=TRIM_CYCLES):
+    """tap_errors and trim_errors, and a line for every sub-interval with a wrong B or TRIM. outputs is
+    (B, TRIM) of each cycle as expected() gives them, and tap_cycles holds the taps in order."""
+    taps, trims = expected() if outputs is None else outputs
     wrong = []
     tap_errors = 0
-    for cycle in TAP_CYCLES:
+    for cycle in tap_cycles:
         if bad := wrong_bits(wave, timing, B_COLUMNS, taps[cycle], cycle):
             tap_errors += 1
-            wrong.append(f"cycle {cycle}, tap {cycle - TAP_CYCLES[0]}: B bits {bad:#x} wrong against {taps[cycle]:#x}")
+            wrong.append(f"cycle {cycle}, tap {cycle - tap_cycles[0]}: B bits {bad:#x} wrong against {taps[cycle]:#x}")
     trim_errors = 0
-    for cycle in TRIM_CYCLES:
+    for cycle in trim_cycles:
         if bad := wrong_bits(wave, timing, TRIM_COLUMNS, trims[cycle], cycle):
             trim_errors += 1
             wrong.append(f"cycle {cycle}: TRIM bits {bad:#x} wrong against {trims[cycle]:#05b}")
@@ -231,15 +235,16 @@ def check_measure(wave, b3_mid):
                            f"and the waveform gives {own:.4f} V")
 
 
-def delays(wave, timing):
-    """The largest delay of each B bit and the largest spread of the bits that one RCLK edge moves.
+def delays(wave, timing, cycles=range(2, EDGES)):
+    """The largest delay of each B bit and the largest spread of the bits that one RCLK edge moves, over the
+    edges that cycles names.
 
     A bit moves at an edge where it crosses mid-rail between the edge and the sample, and its last crossing
     there times the change. Edge 1 is left out, since B is unknown before it.
     """
     found = [[] for _ in B_COLUMNS]
     spreads = []
-    for cycle in range(2, EDGES):
+    for cycle in cycles:
         moved = []
         for bit, column in enumerate(B_COLUMNS):
             passes = [time for time, _ in crossings(wave.times, wave.bits[column], timing.level)

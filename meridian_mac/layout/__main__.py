@@ -1,9 +1,9 @@
 import sys
 from pathlib import Path
 
-from . import gm, mac, regfile, reset, switches, tapreg, trim
+from . import gm, mac, regfile, reset, switches, tapreg, tile, trim
 
-CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS, **regfile.CELLS, **tapreg.CELLS}
+CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS, **regfile.CELLS, **tapreg.CELLS, **tile.CELLS}
 
 
 def main(argv):

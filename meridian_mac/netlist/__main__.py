@@ -7,8 +7,9 @@ from .gm import CELLS as GM_CELLS
 from .mac import CELLS as MAC_CELLS
 from .regfile import CELLS as REGFILE_CELLS
 from .tapreg import CELLS as TAPREG_CELLS
+from .tile import CELLS as TILE_CELLS
 
-CELLS = {**GM_CELLS, **MAC_CELLS, **REGFILE_CELLS, **TAPREG_CELLS}
+CELLS = {**GM_CELLS, **MAC_CELLS, **REGFILE_CELLS, **TAPREG_CELLS, **TILE_CELLS}
 
 
 def main(argv=None):

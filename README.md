@@ -2,13 +2,15 @@
 
 meridian-mac is a Python library of SKY130 layout primitives and the mixed-signal blocks built from them. The first release holds a 4-bit inverter-transconductor MAC (tap weights 1, -2, 4 and 8, sign-twisting switch boxes, gm2/gm3 compensation with a 3-bit trim, integration capacitors with reset) and a 16x8 dual-port register file of our own 8T cell, at 1.4 V.
 
-Three cells of the release are built: the MAC (`mac`), the register file (`regfile`) and the tap and trim registers between them (`tapreg`). All three pass DRC, LVS and extraction in sign-off, and every bench below runs on their extracted netlists.
+Four cells of the release are built: the MAC (`mac`), the register file (`regfile`), the tap and trim registers between them (`tapreg`), and the tile that holds the three side by side (`tile`). All four pass DRC, LVS and extraction in sign-off, and every bench below runs on their extracted netlists.
 
 `mac` is made of blocks that are cells of their own: the unit transconductor (`gm_unit`); its common-centroid row (`gm_row`, 15 units in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 with four replica units set symmetrically among them to give VCM, a dummy unit at each end, a closed guard ring as the only body tie); the switch boxes (`switch_boxes`, 2^q identical `switch_slice` cells for bit q); the gm2/gm3 compensation with its 3-bit trim (`compensation`, 48 identical `trim_cell` cells); the reset (`reset`); and the three MIM plates, drawn in the top level of `mac`. The bench `mac_gain` chooses the gm3 trim code at each corner and meets the gain and current rows, `mac_inl` meets the INL and DNL rows, and `mac_window` gives the window's offset, gain and reset residue. Both transient benches integrate at the code that the trim search of their own run chooses. The reports are `doc/reports/mac.rst`, `trim.rst`, `window.rst` and `unit_op.rst`.
 
 `regfile` holds 16 words of 8 bits in our own 8T cell, with a write port clocked by WCLK and a read port clocked by RCLK (period 6.25 ns, high for 4.5 ns). `rf_read` meets the read_access row and our own rows read_hold and read_transitions, and `rf_pattern` writes every word, reads it back twice (once with its complement) and meets the pattern row with no bit read wrong. Its periphery stands in two strips beside the array, so it is 61.08 x 92.66 um, no taller than `mac`. The report is `doc/reports/regfile.rst`, with the setup and hold times of its inputs in `regfile_setup_hold.rst`.
 
 `tapreg` loads, at every rising edge of RCLK, the nibble of RDATA that NSEL picked one read earlier onto B[3:0], and loads TRIM[2:0] from the read that TLOAD marks; PRESETN low sets TRIM to 111. `tapreg_taps` plays the 24 taps and the trim load through it with the register file's worst-case RDATA timing and meets our own rows tap_errors and trim_errors. The report is `doc/reports/tapreg.rst`, with the setup and hold times of its inputs in `tapreg_setup_hold.rst`.
+
+`tile` places `mac` on the left, mirrored so that its B inputs face the seam, `tapreg` in the seam and `regfile` on the right, with `mac`'s height of 101.25 um. It is 254.07 x 101.25 um (25,725 um2) against the 30,000 um2 of the area row, and passes DRC with the kit's density ceilings. VDDA feeds the MAC, VDDD feeds tapreg and the register file, and VSS runs from its pin to the MAC and to the digital blocks on separate wires. `tile_window` plays one window of the tap vector out of the register file, through tapreg, into the MAC, and compares it with a second `mac` on ideal taps. The report is `doc/reports/tile.rst`, which also gives the power-up order.
 
 Everything else of the release is listed in `signoff/pending`, which `make` prints before sign-off.
 
@@ -49,7 +51,19 @@ The tap and trim registers' ports:
 | TRIM0 to TRIM2 | output | trim code to the MAC |
 | VDD, VSS | supply | 1.4 V and ground |
 
-The rows that sign-off judges on the three cells:
+The tile's ports:
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN, VCM, RST, OUTP, OUTN | as on mac | |
+| WCLK, WE, WADDR0 to WADDR3, WDATA0 to WDATA7 | input | write port of the register file |
+| RCLK, RADDR0 to RADDR3 | input | read port; RCLK also clocks tapreg |
+| NSEL, TLOAD, PRESETN | input | tapreg |
+| VDDA, VDDD, VSS | supply | 1.4 V for the MAC, 1.4 V for the register file and tapreg, ground |
+
+B0 to B3 and TRIM0 to TRIM2 are labelled at the MAC's inputs in the tile's top cell, so that benches can probe them.
+
+The rows that sign-off judges on the four cells:
 
 | Row | Cell | Bench | Limit |
 |---|---|---|---|
@@ -63,6 +77,10 @@ The rows that sign-off judges on the three cells:
 | pattern | regfile | rf_pattern | no bit read wrong |
 | regfile_height (own) | regfile | layout | at most 101.25 um, the height of mac |
 | tap_errors, trim_errors (own) | tapreg | tapreg_taps | no tap or trim code wrong in any sub-interval |
+| area | tile | layout | at most 30,000 um2 |
+| tile_tap_errors, tile_trim_errors (own) | tile | tile_window | no tap or trim code wrong at the MAC's inputs in any sub-interval |
+| b_skew (own) | tile | tile_window | the B edges at the MAC's inputs within 50 ps at every RCLK edge |
+| window_error (own) | tile | tile_window | the tile's window within 1 % of a mac on ideal taps |
 
 ## Commands
 
@@ -99,6 +117,7 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 | `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates) and the block generators |
 | `meridian_mac/regfile.py` | the register file's gate kinds and nets, read by both generators |
 | `meridian_mac/tapreg.py` | tapreg's gates and nets, in the register file's gate kinds, read by both generators |
+| `meridian_mac/tile.py` | the tile's ports and the nets between its blocks, read by both generators |
 | `meridian_mac/bench/` | stimulus writers and the readers of bench output that print figures for sign-off |
 | `meridian_mac/bench/files.py` | reading of the "name = number" files that decks write, shared by the readers |
 | `meridian_mac/bench/stimulus.py`, `measure.py` | the RST and B[3:0] schedules of mac_inl and mac_window; INL, DNL, dynamic error, window gain and reset residue |
@@ -106,6 +125,7 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 | `meridian_mac/bench/rf_stimulus.py`, `readout.py` | rf_read's schedule; read access, hold and extra transitions from RDATA |
 | `meridian_mac/bench/pattern.py` | rf_pattern's schedule and bit errors |
 | `meridian_mac/bench/taps.py` | tapreg_taps's schedule, tap and trim errors, and the delays from RCLK to B |
+| `meridian_mac/bench/tile_window.py` | tile_window's schedule, the tap and trim errors and B skew at the MAC's inputs, and the window error |
 | `meridian_mac/bench/setup_hold.py` | the study bench rf_setup_hold and its figures |
 | `benches/` | ngspice decks for sign-off and characterisation |
 | `signoff/` | configuration, limits and the pending list; `characterisation.toml` adds the study benches and the crossings for `signoff sim` |
