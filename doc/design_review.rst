@@ -533,8 +533,8 @@ Plan review findings
        drawn to the cap2m rules of both decks.
      - drc of the tile with density = true
      - Covered in step 4. The tile passes drc with density = true and no
-       fill (run R1 of the report "Tile"). The deck gives li1 7.3 %, metal 1
-       9.1 %, metal 2 8.9 %, metal 3 27.4 %, metal 4 27.3 % and metal 5
+       fill (run R1 of the report "Tile"). The deck gives li1 7.4 %, metal 1
+       9.1 %, metal 2 8.9 %, metal 3 27.1 %, metal 4 27.3 % and metal 5
        3.0 % of the tile's extent. The plates are not stacked yet, so no
        capm2 is drawn.
 

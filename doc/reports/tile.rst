@@ -9,7 +9,9 @@ rising edge of RCLK. This note gives the floorplan, the supplies, the ports
 and the power-up order, and the results of the bench tile_window and of the
 fault swap_tap_bits.
 
-FIGURES_SOURCE
+Unless a run is named, every figure comes from the run R1 (under Runs),
+``signoff run signoff/meridian.toml --release`` at commit 953b786, on the
+netlists that sign-off extracts from the layouts with capacitance only.
 
 Floorplan
 ---------
@@ -71,9 +73,9 @@ which the schematic generator (meridian_mac/netlist/tile.py) reads too.
 The outline meets the area row with 4,275 um2 to spare. tapreg is over its
 budget by 419 um2 (report "Tap and trim registers", section Layout), and the
 spaces by 1,457 um2. Of these, 1,427 um2 is the seam above and below tapreg,
-which is 46.66 um tall beside a 101.25 um row, 607 um2 is the left channel
-for TRIM, 525 um2 the channel under the register file, and 757 um2 the seam's
-columns and the gaps between blocks.
+which is 46.66 um tall beside a 101.25 um row, 757 um2 the seam's ten
+columns, 607 um2 the left channel for TRIM, 525 um2 the channel under the
+register file and 142 um2 the gap between tapreg and regfile.
 
 Supplies
 --------
@@ -97,9 +99,37 @@ Density
 -------
 
 Sign-off runs the kit's density rules on the tile (density = true). They are
-ceilings over the tile's extent, and no fill is drawn.
+ceilings over the tile's extent, and no fill is drawn. The coverage below is
+one less the clear-area density that the deck prints in R1's log.
 
-DENSITY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Covered (% of the tile's extent)
+     - Ceiling (%)
+   * - li1
+     - 7.4
+     - 60
+   * - metal 1
+     - 9.1
+     - 60
+   * - metal 2
+     - 8.9
+     - 60
+   * - metal 3
+     - 27.1
+     - 60
+   * - metal 4
+     - 27.3
+     - 60
+   * - metal 5
+     - 3.0
+     - 76
+
+Metal 3 and 4 carry the MIM plates, 4,988 um2 of capm, with their straps,
+and still stay under half of the ceiling. The plates are not stacked, so no
+capm2 is drawn.
 
 Ports
 -----
@@ -170,14 +200,223 @@ is part of the crossings, listed under crossings:* in signoff/pending.
 Bench tile_window
 -----------------
 
-TILE_WINDOW
+tile_window runs the extracted tile with a second, extracted mac as the
+reference. Its schedule is written by ``python3 -m meridian_mac.bench.tile_window
+stimulus benches/tile_window_stimulus.inc``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges
+     - Read
+     - What it shows
+   * - 0 and 1
+     - word 12 (zero)
+     - PRESETN is low up to just after edge 1 and holds TRIM at 111
+   * - 2
+     - word 15 (0xA5) with TLOAD
+     - TRIM becomes 101 at edge 3
+   * - 3 to 26
+     - the 24 taps, words 0 to 11 with NSEL alternating
+     - B holds tap n in cycle n + 4, and cycles 4 to 27 are the window
+
+- The register file's words are put in place with .ic on the storage nodes of
+  every cell, and the operating point holds them. The first RCLK edges settle
+  the latches that the operating point leaves undecided.
+- RST is high from the start to the end of cycle 4, the window's first
+  sub-interval, whose tap is 0. Both macs integrate 50 mV differential around
+  their own VCM, and the window is read at edge 28.
+- The reference mac gets the same RST, B from ideal sources that change on
+  the RCLK edges, and TRIM at 101.
+- ``python3 -m meridian_mac.bench.tile_window figures`` samples B and TRIM
+  at the MAC's inputs (the nets labelled in the top cell) in the middle of
+  each cycle, as tapreg_taps does. It gives tap_errors over the 24 taps,
+  trim_errors over cycles 0 to 27, b_skew_ps as the largest spread of the
+  mid-rail crossings of the bits that one RCLK edge moves (edges 2 to 27),
+  and window_error_pct as the difference of the two windows against the
+  reference window. The deck measures the tile's window itself, and the
+  figures fail unless the reader's own sample agrees within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tap_errors
+     - trim_errors
+     - B0, B1, B2, B3 delay (ns)
+     - b_skew_ps
+     - Tile / reference window (mV)
+     - window_error_pct
+   * - tt
+     - 0
+     - 0
+     - 0.760, 0.761, 0.770, 0.760
+     - 27.0
+     - 98.93 / 99.65
+     - 0.72
+   * - ss
+     - 0
+     - 0
+     - 1.039, 1.049, 1.062, 1.043
+     - 44.9
+     - 63.85 / 64.43
+     - 0.89
+   * - ff_cold
+     - 0
+     - 0
+     - 0.567, 0.568, 0.569, 0.565
+     - 26.8
+     - 145.12 / 146.03
+     - 0.63
+   * - ff_hot
+     - 0
+     - 0
+     - 0.542, 0.551, 0.563, 0.554
+     - 25.5
+     - 112.06 / 112.50
+     - 0.39
+
+All four rows are met at every corner. b_skew_ps has 5 ps to spare at ss,
+and window_error_pct 0.11 % there.
+
+The tile's window is smaller than the reference's at every corner. Sampled
+at every boundary, the difference follows the tap vector. It grows while the
+taps rise towards the peak and shrinks while they fall, because B reaches the
+MAC 0.54 to 1.06 ns after the RCLK edge where the reference's ideal B
+switches, and at ss it reaches -3.2 mV at edge 17. A delay alone would leave
+only the last tap's share at the end, about -0.2 mV at ss, and the rest
+(-0.4 mV at ss) comes from the rising steps of the taps losing more than the
+falling steps give back. At the MAC's inputs B1 to B3 rise in 0.30 to 0.56 ns
+(10 to 90 %) and fall in 0.13 to 0.28 ns, where the reference's ideal B takes
+0.08 ns, and B rises 10 to 40 ps later than it falls at ss. Faster B edges
+are the means to more margin here.
+
+How we got there
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - B drivers and wiring
+     - b_skew_ps (tt, ss, ff_cold, ff_hot)
+     - window_error_pct
+   * - W0
+     - drivers of 1, 2, 4 and 8 fingers; tapreg not mirrored, B wires side by
+       side
+     - 113, 203, 98, 85
+     - 0.45, 0.05, 0.83, 0.16
+   * - W1
+     - tied-NAND3 chains balanced in tapreg_taps; wiring as W0
+     - 47, 71, 34, 39
+     - 0.79, 0.95, 0.70, 0.41
+   * - W2
+     - as W1; tapreg mirrored, B interleaved with TRIM in the seam
+     - 27, 45, 27, 26
+     - 0.72, 0.89, 0.63, 0.39
+
+- In W0 every falling B edge lagged the rising ones, because the slave
+  latch's q falls one gate later than it rises (report "Tap and trim
+  registers", section B drivers).
+- The chains of W1 were balanced in tapreg_taps, where B sees only tapreg's
+  and the switch boxes' wiring. The tile added 8 to 11 fF to each B net, the
+  light bits' rising edges slowed the most, and ss missed the row.
+- In W2 tapreg is mirrored, so that its outputs leave its top edge next to
+  the seam, and TRIM wires stand between the B wires. The tile's own wiring
+  on each B net fell to 5 to 7 fF, and the B-to-B coupling to under 1 fF per
+  pair.
+- We tried six more chain variants in tapreg_taps with the tile's wiring as
+  lumped capacitors (a copy of the deck, not committed). NAND2 or doubled
+  NAND3 first stages moved the light bits by 40 to 100 ps, too far either
+  way, and the best variant was within 1 ps of W1's chains at ss, so the
+  chains were kept.
+
+Cost: a run is 5.3 CPU minutes at tt and up to 7.3 at ss, on one core each,
+and ngspice holds 2.8 GB for it. tile_window at four corners adds about 27
+summed run minutes to the sign-off (W1: 26.8 CPU min with the extraction).
+
+The rows of the tile are judged on a tile extracted with capacitance only, so
+its supply and ground wiring is ideal. The bench tile_window_rc of
+signoff/characterisation.toml runs the same deck at tt on the tile extracted
+with R and C, to show how much of the register file's switching reaches the
+MAC through the shared VSS. Its first run, inside the 30 minutes that a run
+is given by default, did not end, and the run RC with 180 minutes had not
+ended when this note was written. Its figure is still to come.
+
 
 Fault swap_tap_bits
 -------------------
 
-FAULT
+tests/faults/swap_tap_bits.patch exchanges B1 and B2 in the table of
+meridian_mac/tile.py that names which tapreg output drives each of the MAC's
+B inputs. Both generators read it, so the schematic and the layout of the
+patched tile agree and LVS cannot see the swap. The entry fails spec:tile_tap_errors and
+is a release fault, since it repeats tile_window at four corners. It ran once,
+in R1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tap_errors
+     - trim_errors
+     - window_error_signed_pct
+   * - tt
+     - 11
+     - 0
+     - +9.76
+   * - ss
+     - 11
+     - 0
+     - +9.66
+   * - ff_cold
+     - 11
+     - 0
+     - +10.23
+   * - ff_hot
+     - 11
+     - 0
+     - +11.72
+
+The 11 wrong taps are those with b1 and b2 unequal (taps 5, 6, 7, 9, 11, 12,
+13, 15, 17, 18 and 19), and the reader names each of them.
+
+The window error is also the hand check of window_error_pct. With b1 and b2
+exchanged the codes of -1, -2, 4, 12 and 13 give 5, 4, -2, 10 and 11, so
+the 24 taps sum to 63 instead of 57, and the window should be larger by 6 /
+57 = 10.5 %. At tt the run gives +9.76 %, and the clean tile's own -0.72 %
+accounts for most of the difference. tests/test_tile_window.py holds the tt
+figures (tests/cases/tile_window/swap_tap_bits_tt.txt) and requires them
+within 25 % of the hand figure, which a factor of 2 or a swapped sign would
+miss.
 
 Runs
 ----
 
-RUNS
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What
+   * - W0
+     - ``signoff sim signoff/meridian.toml tile_window --corner tt`` and
+       ``--corner ss,ff_cold,ff_hot -j 3`` on the first tile, with tapreg's
+       drivers of 1, 2, 4 and 8 fingers, 2026-12-24, 5.8 min wall at tt
+   * - W1
+     - ``signoff sim signoff/meridian.toml tile_window --corner
+       tt,ss,ff_cold,ff_hot -j 4`` with the tied-NAND3 chains and the first
+       wiring, 2026-12-24, 7.3 min wall, 26.8 CPU min
+   * - W2
+     - the same command on the final tile, 2026-12-24; its figures equal
+       R1's
+   * - R1
+     - ``signoff run signoff/meridian.toml --release --out build/signoff/release``
+       in the project at commit 953b786, 2026-12-24, 8 cores with one run of
+       RC beside it, 36.8 min wall, 132.4 CPU min, 164.0 summed run minutes
+       (tile_window 24.8, swap_tap_bits 35.0), SIGNOFF PASS with all nine
+       fault entries caught
+   * - RC
+     - ``signoff sim signoff/characterisation.toml tile_window_rc --corner
+       tt`` in a copy of the working tree with the design of commit 953b786, started
+       2026-12-24, not ended when this note was written
+

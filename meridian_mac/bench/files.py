@@ -1,3 +1,4 @@
+import argparse
 import math
 import re
 import sys
@@ -74,3 +75,21 @@ def post(compute, error):
     for name, value in found.items():
         print(f"{name} = {value:.10g}")
     return 0
+
+
+def bench_main(argv, module, bench, summary, stimulus, figures, errors, figures_help):
+    """The command line of a bench module: "stimulus PATH" writes the deck's include with a header that names
+    its generator, and "figures FOLDER" prints the figures of a run."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m meridian_mac.bench.{module}")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("stimulus", help=f"write the include of {bench}").add_argument("path")
+    commands.add_parser("figures", help=figures_help).add_argument("folder", help="the run's folder")
+    args = parser.parse_args(argv)
+    if args.command == "stimulus":
+        header = [
+            f"* Written by python3 -m meridian_mac.bench.{module} stimulus; the schedule is in meridian_mac/bench/{module}.py.",
+            summary,
+        ]
+        Path(args.path).write_text("\n".join(header + stimulus()) + "\n")
+        return 0
+    return post(lambda: figures(args.folder), errors)

@@ -1,9 +1,8 @@
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from meridian_mac.bench.files import MeasureError, post, read_text, read_values
+from meridian_mac.bench.files import MeasureError, bench_main, read_text, read_values
 from meridian_mac.bench import readout
 from meridian_mac.bench.readout import (
     END_TOLERANCE_NS, MIN_SWING_V, SETTLED, ReadoutError, crossings, rclk_edges, value_at)
@@ -281,19 +280,8 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.taps")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("stimulus", help="write the include of tapreg_taps").add_argument("path")
-    commands.add_parser("figures", help="tap and trim errors of a run").add_argument("folder", help="the run's folder")
-    args = parser.parse_args(argv)
-    if args.command == "stimulus":
-        header = [
-            "* Written by python3 -m meridian_mac.bench.taps stimulus; the schedule is in meridian_mac/bench/taps.py.",
-            f"* {EDGES} RCLK edges of {CYCLE_NS} ns, {END_NS:g} ns in all.",
-        ]
-        Path(args.path).write_text("\n".join(header + stimulus()) + "\n")
-        return 0
-    return post(lambda: figures(args.folder), (ReadoutError, MeasureError))
+    return bench_main(argv, "taps", "tapreg_taps", f"* {EDGES} RCLK edges of {CYCLE_NS} ns, {END_NS:g} ns in all.",
+                      stimulus, figures, (ReadoutError, MeasureError), "tap and trim errors of a run")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
-import argparse
 import sys
 from pathlib import Path
 
 from meridian_mac.bench import readout, taps
-from meridian_mac.bench.files import MeasureError, post, read_text, read_values
+from meridian_mac.bench.files import MeasureError, bench_main, read_text, read_values
 from meridian_mac.bench.readout import ReadoutError, value_at
 from meridian_mac.bench.rf_stimulus import CYCLE_NS, EDGE_NS, clock_points, edge_ns, input_points, source_lines
 from meridian_mac.bench.stimulus import value_code
@@ -203,22 +202,9 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meridian_mac.bench.tile_window")
-    commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("stimulus", help="write the include of tile_window").add_argument("path")
-    commands.add_parser("figures", help="tap and trim errors, B skew and window error of a run").add_argument(
-        "folder", help="the run's folder")
-    args = parser.parse_args(argv)
-    if args.command == "stimulus":
-        header = [
-            "* Written by python3 -m meridian_mac.bench.tile_window stimulus; the schedule is in "
-            "meridian_mac/bench/tile_window.py.",
-            f"* {EDGES} RCLK edges of {CYCLE_NS} ns. The window is read at {WINDOW_NS:g} ns, and the run ends at "
-            f"{END_NS:g} ns.",
-        ]
-        Path(args.path).write_text("\n".join(header + stimulus()) + "\n")
-        return 0
-    return post(lambda: figures(args.folder), (ReadoutError, MeasureError))
+    summary = f"* {EDGES} RCLK edges of {CYCLE_NS} ns. The window is read at {WINDOW_NS:g} ns, and the run ends at {END_NS:g} ns."
+    return bench_main(argv, "tile_window", "tile_window", summary, stimulus, figures, (ReadoutError, MeasureError),
+                      "tap and trim errors, B skew and window error of a run")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ Four cells of the release are built: the MAC (`mac`), the register file (`regfil
 
 `tapreg` loads, at every rising edge of RCLK, the nibble of RDATA that NSEL picked one read earlier onto B[3:0], and loads TRIM[2:0] from the read that TLOAD marks; PRESETN low sets TRIM to 111. `tapreg_taps` plays the 24 taps and the trim load through it with the register file's worst-case RDATA timing and meets our own rows tap_errors and trim_errors. The report is `doc/reports/tapreg.rst`, with the setup and hold times of its inputs in `tapreg_setup_hold.rst`.
 
-`tile` places `mac` on the left, mirrored so that its B inputs face the seam, `tapreg` in the seam and `regfile` on the right, with `mac`'s height of 101.25 um. It is 254.07 x 101.25 um (25,725 um2) against the 30,000 um2 of the area row, and passes DRC with the kit's density ceilings. VDDA feeds the MAC, VDDD feeds tapreg and the register file, and VSS runs from its pin to the MAC and to the digital blocks on separate wires. `tile_window` plays one window of the tap vector out of the register file, through tapreg, into the MAC, and compares it with a second `mac` on ideal taps. The report is `doc/reports/tile.rst`, which also gives the power-up order.
+`tile` places `mac` on the left, mirrored so that its B inputs face the seam, `tapreg` in the seam and `regfile` on the right, with `mac`'s height of 101.25 um. It is 254.07 x 101.25 um (25,725 um2) against the 30,000 um2 of the area row, and passes DRC with the kit's density ceilings. VDDA feeds the MAC, VDDD feeds tapreg and the register file, and VSS runs from its pin to the MAC and to the digital blocks on separate wires. `tile_window` plays one window of the tap vector out of the register file, through tapreg, into the MAC, and compares it with a second `mac` on ideal taps. The fault `swap_tap_bits`, which swaps B1 and B2 between tapreg and mac, repeats tile_window at four corners, so it runs only with `signoff run signoff/meridian.toml --release` and not in CI. The report is `doc/reports/tile.rst`, which also gives the power-up order.
 
 Everything else of the release is listed in `signoff/pending`, which `make` prints before sign-off.
 
