@@ -1,7 +1,8 @@
 from meridian_mac import design, regfile, tapreg
 
 MAC_PORTS = ("INP", "INN", "VCM", "RST", "OUTP", "OUTN")
-WRITE_PORTS = regfile.PORTS[:2 + design.RF_ADDRESS_BITS + design.RF_BITS]
+WDATA_PORTS = tuple(f"WDATA{bit}" for bit in range(design.RF_BITS))
+WRITE_PORTS = regfile.PORTS[:2 + design.RF_ADDRESS_BITS] + WDATA_PORTS
 READ_PORTS = ("RCLK",) + tuple(f"RADDR{bit}" for bit in range(design.RF_ADDRESS_BITS))
 TAPREG_PORTS = ("NSEL", "TLOAD", "PRESETN")
 SUPPLIES = ("VDDA", "VDDD", "VSS")

@@ -167,11 +167,12 @@ def tile_layout():
             cut3(drawing, x, y)
 
     # INPUTS AT THE BOTTOM EDGE
-    for block, nets in ((taps, tile.TAPREG_PORTS), (memory, tile.WRITE_PORTS[:2 + 4] + tile.READ_PORTS[1:])):
+    write_control = tuple(net for net in tile.WRITE_PORTS if net not in tile.WDATA_PORTS)
+    for block, nets in ((taps, tile.TAPREG_PORTS), (memory, write_control + tile.READ_PORTS[1:])):
         for net in nets:
             x = column_to(wires, block, net, 0.0, end=0.0)
             ports.append((net, ("met4", x - TRACK / 2, 0.0, x + TRACK / 2, PIN_DEPTH)))
-    for net in tile.WRITE_PORTS[6:]:
+    for net in tile.WDATA_PORTS:
         x = column_to(wires, memory, net, height, end=0.0)
         ports.append((net, ("met4", x - TRACK / 2, height - PIN_DEPTH, x + TRACK / 2, height)))
 
