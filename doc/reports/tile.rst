@@ -332,8 +332,9 @@ How we got there
   chains were kept.
 
 Cost: a run is 5.3 CPU minutes at tt and up to 7.3 at ss, on one core each,
-and ngspice holds 2.8 GB for it. tile_window at four corners adds about 27
-summed run minutes to the sign-off (W1: 26.8 CPU min with the extraction).
+and ngspice holds 2.8 GB for it. tile_window at four corners took 24.8
+summed run minutes in R1, and swap_tap_bits 35.0, which is why the fault runs
+only with ``--release``.
 
 The rows of the tile are judged on a tile extracted with capacitance only, so
 its supply and ground wiring is ideal. The bench tile_window_rc of
