@@ -340,9 +340,43 @@ The rows of the tile are judged on a tile extracted with capacitance only, so
 its supply and ground wiring is ideal. The bench tile_window_rc of
 signoff/characterisation.toml runs the same deck at tt on the tile extracted
 with R and C, to show how much of the register file's switching reaches the
-MAC through the shared VSS. Its first run, inside the 30 minutes that a run
-is given by default, did not end, and the run RC with 180 minutes had not
-ended when this note was written. Its figure is still to come.
+MAC through the shared VSS. It needs 85 minutes, more than the 30 that a run
+is given by default, so the bench allows 180. Run RC gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction of the tile
+     - tap_errors
+     - trim_errors
+     - B0, B1, B2, B3 delay (ns)
+     - b_skew_ps
+     - Tile / reference window (mV)
+     - window_error_signed_pct
+   * - C (R1)
+     - 0
+     - 0
+     - 0.760, 0.761, 0.770, 0.760
+     - 27.0
+     - 98.93 / 99.65
+     - -0.72
+   * - R and C (RC)
+     - 0
+     - 0
+     - 0.841, 0.829, 0.846, 0.852
+     - 28.5
+     - 97.87 / 99.64
+     - -1.78
+
+With R and C the tile's window falls 1.78 % short of the reference, outside
+the 1 % of our own row. The reference mac in RC is extracted with C only, so
+the difference holds the MAC's own wire resistance and that of the B wires
+as well as the shared VSS. Sampled at every boundary, the two windows already
+differ by 1.55 mV when RST falls (0.03 mV with C only), so the reset through
+resistive wiring is one part of it. Which part is the register file's
+switching is not separated yet. The case is listed under rc:tile_window in
+signoff/pending, and a second run with the reference mac also extracted
+with R and C is the next step.
 
 
 Fault swap_tap_bits
@@ -418,6 +452,6 @@ Runs
        fault entries caught
    * - RC
      - ``signoff sim signoff/characterisation.toml tile_window_rc --corner
-       tt`` in a copy of the working tree with the design of commit 953b786, started
-       2026-12-24, not ended when this note was written
+       tt`` in a copy of the working tree with the design of commit 953b786,
+       2026-12-24, 85.4 min wall on one core
 
