@@ -7,8 +7,12 @@ the design review of the architecture. The second holds four cases of a later
 review of the plan, SR-1 to SR-4. The third holds the cases that our own
 measurements of the built cells raised against the plan, BF-1 onwards.
 
-The status refers to the first two parts of step 4 of the plan's order of
-work. regfile was redrawn with its periphery beside the array (61.08 x 92.66
+The status refers to step 4 of the plan's order of work. The tile holds
+mac, tapreg and regfile side by side (254.07 x 101.25 um, 25,725 um2 against
+the area row's 30,000), passes DRC with the density rules, LVS and
+extraction, and on its extracted netlist tile_window meets the own rows
+tile_tap_errors, tile_trim_errors, b_skew and window_error at every corner,
+with the release fault swap_tap_bits caught (report "Tile"). Before it, regfile was redrawn with its periphery beside the array (61.08 x 92.66
 um), so that it is no taller than mac, and tapreg was built: it passes DRC,
 LVS and extraction, tapreg_taps meets the own rows tap_errors and
 trim_errors, and the fault nsel_latch_only is caught. The cell regfile (our own 8T
@@ -833,6 +837,30 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
      - degrades margin
      - Covered in step 3 (report "Register file", section Write-then-read
        pattern).
+   * - BF-12
+     - The drivers balanced in tapreg_taps miss the skew row in the tile
+     - With the tied-NAND3 chains, tapreg_taps gave b_skew_ps of 21 to 29
+       ps, but the first tile put 8 to 11 fF more wire on each B net, the
+       rising edges of the light bits slowed most, and tile_window gave 71
+       ps at ss (run W1 of the report "Tile").
+     - tapreg is mirrored in the tile, so that its outputs leave next to the
+       seam, and a TRIM wire stands between every two B wires. The tile's
+       own wiring on each B net fell to 5 to 7 fF.
+     - blocks a requirement
+     - Covered in step 4. b_skew_ps is 27, 45, 27 and 26 ps at tt, ss,
+       ff_cold and ff_hot (R1 of the report "Tile").
+   * - BF-13
+     - With wire resistance the tile's window misses the 1 % of window_error
+     - tile_window at tt on the tile extracted with R and C gives the
+       window 1.78 % short of a reference mac extracted with C only,
+       against 0.72 % with C only. The windows already differ by 1.55 mV
+       when RST falls (run RC of the report "Tile").
+     - Not chosen yet. A run with the reference mac also extracted with R
+       and C is to separate the MAC's own resistance from the B wires and
+       the shared VSS.
+     - degrades margin
+     - Open, with the crossings (step 7); listed under crossings:* in
+       signoff/pending.
 
 CI time
 -------
@@ -904,3 +932,19 @@ number of cores).
        minutes per bench and fault entry are in DR-21. Held to 2 cores by
        taskset, the same .ci/run on a fresh clone of a718ba7 took 54.3 min
        wall and 103.5 CPU min.
+   * - 4, the tile and tile_window
+     - 30.8 (8 cores)
+     - 132.4 (R1, with the release fault)
+     - ``env -i HOME= PATH=/usr/bin:/usr/local/bin:/bin:/root/.pyenv/shims
+       bash .ci/run`` on a fresh clone of 36c4a32 took 1,846 s wall on 8
+       cores with an empty HOME, 107.0 CPU min, 1,056 tests in 199 s and
+       SIGNOFF PASS with all eight CI fault entries caught (2026-12-24); the
+       sign-off's spec check took 728 s and its faults 885 s. Summed run
+       minutes there: tile_window 23.5 over 4 runs, rf_pattern 21.1,
+       mac_inl 9.5, rf_read 7.4, mac_window 5.7, mac_gain 2.4, tapreg_taps
+       2.2, alias_write_address 24.9, open_read_bitline_pattern 21.6, the
+       rest 7.7, 126.0 in all. One run of tile_window on the tile extracted
+       with R and C beside it took one core. ``signoff run
+       signoff/meridian.toml --release`` (R1 of the report "Tile") took
+       36.8 min wall and 132.4 CPU min, with swap_tap_bits 35.0 summed run
+       minutes.

@@ -374,9 +374,9 @@ the difference holds the MAC's own wire resistance and that of the B wires
 as well as the shared VSS. Sampled at every boundary, the two windows already
 differ by 1.55 mV when RST falls (0.03 mV with C only), so the reset through
 resistive wiring is one part of it. Which part is the register file's
-switching is not separated yet. The case is listed under rc:tile_window in
-signoff/pending, and a second run with the reference mac also extracted
-with R and C is the next step.
+switching is not separated yet. The case is BF-13 of the design review and
+stays under crossings:* in signoff/pending. A second run with the reference
+mac also extracted with R and C is the next step.
 
 
 Fault swap_tap_bits
