@@ -508,7 +508,7 @@ Plan review findings
        and B1's slave has NAND3 clocked gates (report "Tap and trim
        registers", section B drivers). tapreg was mirrored in the tile and
        the B wires interleaved with TRIM, which took the tile's own wiring
-       on each B net from 8 to 11 fF down to 5 to 7 fF. b_skew_ps is then
+       on each B net from 9 to 10 fF down to 5 to 7 fF. b_skew_ps is then
        27, 45, 27 and 26 ps at tt, ss, ff_cold and ff_hot (W2), within the
        50 ps row at every corner, with 5 ps to spare at ss.
    * - DR-23
@@ -840,9 +840,9 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
    * - BF-12
      - The drivers balanced in tapreg_taps miss the skew row in the tile
      - With the tied-NAND3 chains, tapreg_taps gave b_skew_ps of 21 to 29
-       ps, but the first tile put 8 to 11 fF more wire on each B net, the
-       rising edges of the light bits slowed most, and tile_window gave 71
-       ps at ss (run W1 of the report "Tile").
+       ps, but the first tile put 9 to 10 fF more wire on each B net, the
+       rising edges slowed more than the falling ones, and tile_window gave
+       71 ps at ss (run W1 of the report "Tile").
      - tapreg is mirrored in the tile, so that its outputs leave next to the
        seam, and a TRIM wire stands between every two B wires. The tile's
        own wiring on each B net fell to 5 to 7 fF.

@@ -286,7 +286,7 @@ MAC 0.54 to 1.06 ns after the RCLK edge where the reference's ideal B
 switches, and at ss it reaches -3.2 mV at edge 17. A delay alone would leave
 only the last tap's share at the end, about -0.2 mV at ss, and the rest
 (-0.4 mV at ss) comes from the rising steps of the taps losing more than the
-falling steps give back. At the MAC's inputs B1 to B3 rise in 0.30 to 0.56 ns
+falling steps give back. At the MAC's inputs B1 to B3 rise in 0.29 to 0.56 ns
 (10 to 90 %) and fall in 0.13 to 0.28 ns, where the reference's ideal B takes
 0.08 ns, and B rises 10 to 40 ps later than it falls at ss. Faster B edges
 are the means to more margin here.
@@ -315,21 +315,23 @@ How we got there
      - 27, 45, 27, 26
      - 0.72, 0.89, 0.63, 0.39
 
-- In W0 every falling B edge lagged the rising ones, because the slave
-  latch's q falls one gate later than it rises (report "Tap and trim
-  registers", section B drivers).
+- In W0 the falling B edges lagged the rising ones by up to 190 ps at ss,
+  because the slave latch's q falls one gate later than it rises (report
+  "Tap and trim registers", section B drivers).
 - The chains of W1 were balanced in tapreg_taps, where B sees only tapreg's
-  and the switch boxes' wiring. The tile added 8 to 11 fF to each B net, the
-  light bits' rising edges slowed the most, and ss missed the row.
+  and the switch boxes' wiring. The tile added 9 to 10 fF to each B net, the
+  rising edges slowed more than the falling ones, and ss missed the row.
 - In W2 tapreg is mirrored, so that its outputs leave its top edge next to
   the seam, and TRIM wires stand between the B wires. The tile's own wiring
   on each B net fell to 5 to 7 fF, and the B-to-B coupling to under 1 fF per
   pair.
-- We tried six more chain variants in tapreg_taps with the tile's wiring as
-  lumped capacitors (a copy of the deck, not committed). NAND2 or doubled
-  NAND3 first stages moved the light bits by 40 to 100 ps, too far either
-  way, and the best variant was within 1 ps of W1's chains at ss, so the
-  chains were kept.
+- We tried ten more chain variants in tapreg_taps with the tile's wiring
+  added as lumped capacitors (a scratch copy of the deck, not committed):
+  other NAND inputs, NAND2 or doubled NAND3 first stages, and NAND2 clocked
+  gates in B1's slave. The first stages and the clocked gates moved a bit's
+  edges by 40 to 100 ps, too far either way, and the NAND inputs by 10 to 25
+  ps. With the wiring of W2 the best of them gave 40.6 ps at ss against 41.2
+  ps for W1's chains, so the chains were kept.
 
 Cost: a run is 5.3 CPU minutes at tt and up to 7.3 at ss, on one core each,
 and ngspice holds 2.8 GB for it. tile_window at four corners took 24.8
