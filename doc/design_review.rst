@@ -861,6 +861,13 @@ reset_residue --schematic --corner tt,ss,ff_cold,ff_hot,ss_cold -j 2``
      - degrades margin
      - Open, with the crossings (step 7); listed under crossings:* in
        signoff/pending.
+   * - BF-14
+     - Read and reset rows need fast RCLK and RST edges
+     - A buf_8 on RCLK or a buf_4 on RST misses its row at ss. Mismatch
+       pulses RDATA, and two cold crossings fail.
+     - Drives named in port tables
+     - degrades margin
+     - Crossings open
 
 CI time
 -------

@@ -1079,8 +1079,10 @@ and the reset leaves far less than 1 %. At ss and -40 °C, a crossing, both
 transmission gates sit near mid-rail with little overdrive: the switch node is
 still 2.7 mV short after 6 ns, so a code change carries over into the next
 sub-interval there, and the reset leaves 0.36 %. The design review lists both
-(BF-2, BF-3). Since every slice is the same, the lag is common to all bits;
-mac_inl at the crossings will tell what it costs.
+(BF-2, BF-3). Since every slice is the same, the lag is common to all bits.
+mac_inl misses the INL row at ss and -40 °C, because the reset there leaves
+most of each code's charge, so what the lag costs alone is not known
+(report "Linearity and window of mac").
 
 Layout
 ------

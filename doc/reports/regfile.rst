@@ -34,14 +34,17 @@ Ports
    * - RCLK
      - input
      - read clock, 6.25 ns period, high for 4.5 ns; RADDR is taken at its
-       rising edge
+       rising edge. The read_access row holds for RCLK driven at the pin as
+       by a sky130_fd_sc_hd__buf_16 or clkbuf_16, or faster. With a buf_8
+       the read at ss takes longer than 4 ns.
    * - RADDR[3:0]
      - input
      - read address
    * - RDATA[7:0]
      - output
-     - read data; holds the previous word for at least 1 ns after RCLK
-       rises, then changes once to the new word
+     - read data. In the nominal design it holds the previous word for at
+       least 1 ns after RCLK rises, then changes once to the new word. With
+       mismatch at ss, a bit can pulse before it settles.
    * - VDD, VSS
      - supply
      - 1.4 V and ground
@@ -72,10 +75,12 @@ Read port:
   at 0.75 V at tt.
 - A replica column of 16 dummy stacks and one active stack carries the same
   bitline load. Its wordline takes the same gates as a row, and its sense
-  gate, ANDed with RCLK, opens the output latches (en). RDATA therefore
-  keeps the previous word until the slowest column has settled, changes
-  once, and never shows the precharge value, because en falls as soon as
-  RCLK falls.
+  gate, ANDed with RCLK, opens the output latches (en). In the nominal
+  design RDATA therefore keeps the previous word until the slowest column
+  has settled, changes once, and does not show the precharge value, because
+  en falls as soon as RCLK falls. With mismatch at ss a column can be slower
+  than the replica, and its bit can pulse before it settles (see Weak
+  points).
 
 Write port:
 
@@ -313,6 +318,14 @@ the stretch row read_access_1v2 is now met at tt and 1.2 V (3.872 ns). At ss
 and 1.2 V, outside CI, rf_read still fails, because RDATA7 has not settled at
 the end of the read of word 9 (R9).
 
+These access times hold for the bench's load and clock edge. The 5 fF on
+each RDATA stands for tapreg, whose own inputs load RDATA more and lengthen
+the read. rf_read ramps RCLK in 0.1 ns, and the read path's first gates
+take RCLK itself, so a slower edge delays the whole read. The read_access
+row holds for RCLK driven at the pin as by a sky130_fd_sc_hd__buf_16 or
+clkbuf_16, or faster, with tapreg on RDATA as in the tile. With a buf_8 the
+read at ss takes longer than 4 ns.
+
 Write-then-read pattern
 -----------------------
 
@@ -407,6 +420,14 @@ beside the array ss at 1.2 V reads 7 bits wrong (R9), now one high bit (5,
 6 or 7) of each odd word from 1 to 13 in the first pass, where that bit rises
 from the word read before. The cause is the same, and it is left to the
 corner crossings.
+
+Two of the plan's crossings fail. At ss, 1.33 V and -40 °C, with RDATA
+loaded by tapreg and RCLK from a buf_8, a write-then-read pattern of every
+word and its complement reads bits wrong, because the read outlasts the
+4.5 ns high phase of RCLK and some bits change twice in one read. At sf, 1.33 V and -40 °C, back-to-back writes fail. Only
+the first write of a burst lands, and the other words keep their power-up
+value, so the tile plays wrong taps. Both stay under crossings:* in
+signoff/pending until the crossings are run as the specification asks.
 
 Faults
 ~~~~~~
@@ -582,8 +603,13 @@ Weak points
   replica delay back.
 - The replica's predecoder gate takes the read clock on its input nearest the
   output, while the data predecoders take it on the input nearest VSS. The
-  replica therefore runs a little ahead of the data rows it copies. No read
-  showed an extra transition at any corner, but the margin was not measured.
+  replica therefore runs a little ahead of the data rows it copies, and its
+  margin was not measured. The nominal design showed no extra transition at
+  any corner. With mismatch at ss the replica can open the output latches
+  before a slower column has discharged, so a bit that stays 0 passes the
+  precharged level first and pulses high before it settles. In the cases
+  seen the pulse ended while RCLK was still high, when tapreg's master latch
+  is closed, so tapreg took the settled word.
 
 Setup and hold
 --------------

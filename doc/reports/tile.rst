@@ -148,7 +148,9 @@ Ports
    * - RST
      - input
      - left edge, met4
-     - reset of both capacitors to VCM
+     - reset of both capacitors to VCM. Drive it at the pin as a
+       sky130_fd_sc_hd__buf_16 for each tile does, or faster. With a
+       buf_4, one reset at ss leaves more than 1 % of the window.
    * - OUTP, OUTN
      - output
      - top edge, met4
@@ -164,7 +166,9 @@ Ports
    * - RCLK, RADDR[3:0]
      - input
      - bottom edge, met4
-     - read port; RCLK also clocks tapreg
+     - read port; RCLK also clocks tapreg. The read_access row holds for
+       RCLK driven at the pin as by a sky130_fd_sc_hd__buf_16 or clkbuf_16,
+       or faster. With a buf_8 the read at ss takes longer than 4 ns.
    * - NSEL, TLOAD, PRESETN
      - input
      - bottom edge, met4
@@ -192,7 +196,10 @@ The tile must therefore be powered up in this order:
 3. PRESETN released at an RCLK edge with no trim load due (TLOAD low at the
    edge before).
 4. RST high after that, for at least one sub-interval, before the first
-   window.
+   window. RST must be driven at the pin as by a sky130_fd_sc_hd__buf_16,
+   or faster. With a buf_4, one sub-interval of reset at ss does not clear
+   what the MAC integrated before it, and the first window misses
+   window_error.
 
 The power-up case with VDDA first and VDDD 100 ns later has not been run. It
 is part of the crossings, listed under crossings:* in signoff/pending.

@@ -228,9 +228,15 @@ At the chosen code of each corner (S1):
      - 0.020
 
 The reset_residue row is met with a tenfold margin at ss and much more
-elsewhere. The window gain is the leak of the integrator: at ff_hot a
-constant charge over the window keeps about exp(-75 ns / 247 ns) = 0.74 of
-itself, and the bench reads 0.749.
+elsewhere, with the bench's 0.1 ns RST edge. At ss the reset needs nearly
+the whole sub-interval at full gate drive, so a slower edge leaves more.
+The row holds for RST driven at the pin as by a sky130_fd_sc_hd__buf_16 for
+each mac, or faster. With a buf_4, one reset at ss leaves more than 1 % of
+the window.
+
+The window gain is the leak of the integrator: at ff_hot a constant charge
+over the window keeps about exp(-75 ns / 247 ns) = 0.74 of itself, and the
+bench reads 0.749.
 
 The parked offset of the nominal cell is under 0.1 mV. Over 40 mismatch
 samples at tt it has a mean of 5.1 mV and a sigma of 37.9 mV, and the
@@ -304,7 +310,9 @@ At ss, 1.33 V and -40 °C (the crossing ss_cold of
 signoff/characterisation.toml, R3), mac_window leaves 16.2 % after the reset
 even with the doubled switches, and 4.2 mV of the first reset's residue shows
 as offset. Both transmission gates of the reset have little overdrive at
-mid-rail there. This is listed under crossings:* in signoff/pending for step 7.
+mid-rail there. mac_inl's sequence, with one reset between codes, misses the
+INL row at this crossing, because each reset leaves most of the code's
+charge. Both are listed under crossings:* in signoff/pending for step 7.
 
 CPU time
 --------

@@ -22,7 +22,7 @@ The MAC's ports are those of the plan, with the buses written bit by bit:
 | VCM | output | trip point of the replica units in the row |
 | B0 to B3 | input | tap code B[3:0] (bit 1 has the weight -2) |
 | TRIM0 to TRIM2 | input | gm3 trim code TRIM[2:0] |
-| RST | input | shorts OUTP to OUTN and ties both to VCM while high |
+| RST | input | shorts OUTP to OUTN and ties both to VCM while high. Drive it at the pin as a sky130_fd_sc_hd__buf_16 for each mac does, or faster. With a buf_4, one reset at ss leaves more than 1 % of the window. |
 | OUTP, OUTN | output | integrator outputs |
 | VDD, VSS | supply | 1.4 V and ground |
 
@@ -33,9 +33,9 @@ The register file's ports:
 | WCLK | input | write clock; WE, WADDR and WDATA are taken at its rising edge |
 | WE | input | write enable |
 | WADDR0 to WADDR3, WDATA0 to WDATA7 | input | write address and data |
-| RCLK | input | read clock; RADDR is taken at its rising edge |
+| RCLK | input | read clock; RADDR is taken at its rising edge. The read_access row holds for RCLK driven at the pin as by a sky130_fd_sc_hd__buf_16 or clkbuf_16, or faster. With a buf_8 the read at ss takes longer than 4 ns. |
 | RADDR0 to RADDR3 | input | read address |
-| RDATA0 to RDATA7 | output | read data; holds the previous word for at least 1 ns after RCLK rises, then changes once to the new word |
+| RDATA0 to RDATA7 | output | read data. In the nominal design it holds the previous word for at least 1 ns after RCLK rises, then changes once to the new word. With mismatch at ss, a bit can pulse before it settles. |
 | VDD, VSS | supply | 1.4 V and ground |
 
 The tap and trim registers' ports:
@@ -55,9 +55,10 @@ The tile's ports:
 
 | Port | Direction | Description |
 |---|---|---|
-| INP, INN, VCM, RST, OUTP, OUTN | as on mac | |
+| INP, INN, VCM, OUTP, OUTN | as on mac | |
+| RST | input | as on mac, with the same drive |
 | WCLK, WE, WADDR0 to WADDR3, WDATA0 to WDATA7 | input | write port of the register file |
-| RCLK, RADDR0 to RADDR3 | input | read port; RCLK also clocks tapreg |
+| RCLK, RADDR0 to RADDR3 | input | read port. RCLK also clocks tapreg and needs the drive given for regfile. |
 | NSEL, TLOAD, PRESETN | input | tapreg |
 | VDDA, VDDD, VSS | supply | 1.4 V for the MAC, 1.4 V for the register file and tapreg, ground |
 
