@@ -423,11 +423,12 @@ corner crossings.
 
 Two of the plan's crossings fail. At ss, 1.33 V and -40 °C, with RDATA
 loaded by tapreg and RCLK from a buf_8, a write-then-read pattern of every
-word and its complement reads bits wrong, because the read outlasts the
-4.5 ns high phase of RCLK and some bits change twice in one read. At sf, 1.33 V and -40 °C, back-to-back writes fail. Only
-the first write of a burst lands, and the other words keep their power-up
-value, so the tile plays wrong taps. Both stay under crossings:* in
-signoff/pending until the crossings are run as the specification asks.
+word and its complement reads bits wrong, because the read outlasts the 4.5
+ns high phase of RCLK and some bits change twice in one read. At sf, 1.33 V
+and -40 °C, back-to-back writes fail. Only the first write of a burst lands,
+and the other words keep their power-up value, so the tile plays wrong taps.
+Both stay under crossings:* in signoff/pending until the crossings are run
+as the specification asks.
 
 Faults
 ~~~~~~
