@@ -101,12 +101,14 @@ Layout
 
 The layout generator (meridian_mac/layout/regfile.py) places every cell in
 rows 4.6 um high, neighbours mirrored so that they share rails and taps. The
-block is 20 rows high. The 16 words take rows 3 to 18, each with its 8 cells
-and a dummy stack of the replica column, and the active replica sits alone in
-row 19, so its wordline crosses every column. Precharge, keeper and sense of
-each column sit in rows 2, 1 and 0, in a slice of the column's width right
-under it. Write row drivers face the array from the left and read row drivers
-from the right, in the array's own rows.
+tap strip under each rail runs to both side edges, and its implant goes on
+0.125 um past them, within the nwell's overhang of 0.18 um, so that the block
+alone meets nsd.5a and psd.5a. The block is 20 rows high. The 16 words take
+rows 3 to 18, each with its 8 cells and a dummy stack of the replica column,
+and the active replica sits alone in row 19, so its wordline crosses every
+column. Precharge, keeper and sense of each column sit in rows 2, 1 and 0, in
+a slice of the column's width right under it. Write row drivers face the array
+from the left and read row drivers from the right, in the array's own rows.
 
 The rest of each port stands beside the array in the same rows, the write
 port in a strip 15.18 um wide on the left and the read port in one 13.8 um

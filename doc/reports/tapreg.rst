@@ -140,16 +140,17 @@ fingers, since it changes only at a trim load.
 Layout
 ------
 
-The layout generator (meridian_mac/layout/tapreg.py) uses the register
-file's row grid, gates and wiring. tapreg is 10 rows of 4.6 um. The select
-flip-flops take the three rows at the bottom, next to the input pins, then
-each tap bit has a row of its multiplexer, two latches and driver chain, and
-each trim bit one row at the top, next to the output pins. B3's chain leaves
-no room for its whole multiplexer, so its two input NAND2 sit at the right
-end of B2's row and at the left end of the first trim row. Inputs are
-labelled on met4 at the bottom edge, B and TRIM at the top, and VDD and VSS
-on two met2 straps at the left side. tapreg passes DRC, LVS and extraction
-in sign-off.
+The layout generator (meridian_mac/layout/tapreg.py) uses the register file's
+row grid, gates and wiring, and carries the implant of each rail's tap strip
+0.125 um past both side edges as the register file does. tapreg is 10 rows of
+4.6 um. The select flip-flops take the three rows at the bottom, next to the
+input pins, then each tap bit has a row of its multiplexer, two latches and
+driver chain, and each trim bit one row at the top, next to the output pins.
+B3's chain leaves no room for its whole multiplexer, so its two input NAND2
+sit at the right end of B2's row and at the left end of the first trim row.
+Inputs are labelled on met4 at the bottom edge, B and TRIM at the top, and VDD
+and VSS on two met2 straps at the left side. tapreg passes DRC, LVS and
+extraction in sign-off.
 
 The B and TRIM columns alternate at the right side, so no two B columns are
 neighbours. This cuts B0's coupling to the other B wires inside tapreg from

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from . import gm, mac, regfile, reset, switches, tapreg, tile, trim
+from . import gm, implants, mac, regfile, reset, switches, tapreg, tile, trim
 
 CELLS = {**gm.CELLS, **switches.CELLS, **trim.CELLS, **reset.CELLS, **mac.CELLS, **regfile.CELLS, **tapreg.CELLS, **tile.CELLS}
 
@@ -14,9 +14,13 @@ def main(argv):
     if unknown:
         sys.exit(f"no layout generator for {', '.join(unknown)}; known cells: {', '.join(CELLS)}")
     folder.mkdir(parents=True, exist_ok=True)
+    faults = []
     for name in argv[1:]:
         CELLS[name]().write(folder / f"{name}.gds")
         print(f"wrote {folder / name}.gds")
+        faults += implants.describe(name, implants.unenclosed(folder / f"{name}.gds"))
+    if faults:
+        sys.exit("\n".join(["implant enclosure (nsd.5a, psd.5a), which the kit's KLayout deck does not check:", *faults]))
 
 
 if __name__ == "__main__":

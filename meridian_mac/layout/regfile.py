@@ -1,7 +1,7 @@
 from meridian_mac import design, regfile
 
 from . import bitcell, gates, route
-from .primitives import VIA, Drawing, Placed, snap
+from .primitives import IMPLANT_ENCLOSURE, VIA, Drawing, Placed, snap
 
 H = design.RF_ROW_HEIGHT
 PITCH = 0.46
@@ -72,6 +72,14 @@ class Floorplan:
         if width > 0:
             gates.filler(self.row_view(row, x, width=width), width)
         return x + width
+
+    def row_ends(self, width):
+        """Carry the implant of each rail's tap strip IMPLANT_ENCLOSURE past both side edges. The strips run
+        to the edges, so without this the implant there ends flush with the tap (nsd.5a, psd.5a)."""
+        for y, net in self.rails():
+            implant = "nsdm" if net == "VDD" else "psdm"
+            for x1, x2 in ((-IMPLANT_ENCLOSURE, 0.0), (width, width + IMPLANT_ENCLOSURE)):
+                self.drawing.rect(implant, x1, y - gates.IMPLANT_HALF, x2, y + gates.IMPLANT_HALF)
 
     def rail_y(self, row, net):
         bottom = "VDD" if self.slots[row] else "VSS"
@@ -323,6 +331,7 @@ def regfile_layout():
     width = total_width()
     multiple(width)
     floorplan(plan)
+    plan.row_ends(width)
 
     bands = plan.bands()
     top = snap(ROWS * H + 0.24)

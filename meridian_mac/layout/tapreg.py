@@ -95,6 +95,7 @@ def draw(mirrored):
         else:
             spread(plan, row, EDGE, WIDTH, row_gates)
         plan.filler(row, EDGE + WIDTH, RIGHT_EDGE)
+    plan.row_ends(width)
 
     top = snap(len(plan.slots) * H + 0.24)
     edges = {port: (top if port in OUTPUTS_ON_TOP else -0.24) for port in tapreg.PORTS if port not in ("VDD", "VSS")}

@@ -101,7 +101,7 @@ The first `make` creates two virtual environments from pinned lists:
 
 `.venv` is made with `python3`, or with the interpreter given as `make PYTHON=...`. Hdl21 7.0.0 installs only on Python 3.8 to 3.12, and the pinned numpy and pandas of `requirements-hdl21.txt` only on 3.11 and newer, so `.venv-hdl21` needs Python 3.11 or 3.12. It is made with that interpreter if it reports one of these versions, and otherwise with the first of `python3.12` and `python3.11` on `PATH` that runs and reports one. `make` prints which one it took, and stops with a message that names the versions needed if there is none.
 
-The netlist generators run in `.venv-hdl21` because Hdl21 pins its own dependencies. They write `build/spice/CELL.spice`. The layout generators use `klayout.db` with our own primitives and write `build/gds/CELL.gds`.
+The netlist generators run in `.venv-hdl21` because Hdl21 pins its own dependencies. They write `build/spice/CELL.spice`. The layout generators use `klayout.db` with our own primitives and write `build/gds/CELL.gds`. After writing each cell they check on its GDS that diffusion and tap are enclosed by their implant by 0.125 um, but at butting edges (the kit's rules nsd.5a and psd.5a). The kit's KLayout deck that sign-off runs doesn't check this. A cell that fails stops the build with the places, after its GDS is written.
 
 ## Tools the project needs
 
@@ -115,7 +115,7 @@ Sign-off is `signoff run signoff/meridian.toml`. Only a last line of `SIGNOFF PA
 |---|---|
 | `meridian_mac/design.py` | sizes and counts, read by both generators |
 | `meridian_mac/netlist/` | Hdl21 generators |
-| `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates) and the block generators |
+| `meridian_mac/layout/` | layers, primitives (contacts, MOS strips, tap rings, vias, MIM plates), the block generators and the implant check (`implants.py`) |
 | `meridian_mac/regfile.py` | the register file's gate kinds and nets, read by both generators |
 | `meridian_mac/tapreg.py` | tapreg's gates and nets, in the register file's gate kinds, read by both generators |
 | `meridian_mac/tile.py` | the tile's ports and the nets between its blocks, read by both generators |
